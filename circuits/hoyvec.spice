@@ -14,6 +14,25 @@ XVM    VDD VSS IP IN QP QN SUMP SUMN
 XOUT   VDD VSS SUMP SUMN RFOUT_P RFOUT_N IB_OUT VCM_OUT            hoyvec_out
 
 * ---------------------------------------------------------------------------
+* Control-pin decoupling
+* ---------------------------------------------------------------------------
+* Each pin gets 2 pF, which makes its gates an RF ground behind the 500 ohm
+* driver with a 1 ns time constant. They sit outside the VM core so that the
+* core can be drawn compactly. Bottom plates sit on VSS and need no plate load.
+XCI_B0     I_B0     VSS  sky130_fd_pr__cap_mim_m3_1  w=31.6  l=31.6
+XCI_B1     I_B1     VSS  sky130_fd_pr__cap_mim_m3_1  w=31.6  l=31.6
+XCI_B2     I_B2     VSS  sky130_fd_pr__cap_mim_m3_1  w=31.6  l=31.6
+XCI_B3     I_B3     VSS  sky130_fd_pr__cap_mim_m3_1  w=31.6  l=31.6
+XCI_SGN    I_SGN    VSS  sky130_fd_pr__cap_mim_m3_1  w=31.6  l=31.6
+XCI_SGN_B  I_SGN_B  VSS  sky130_fd_pr__cap_mim_m3_1  w=31.6  l=31.6
+XCQ_B0     Q_B0     VSS  sky130_fd_pr__cap_mim_m3_1  w=31.6  l=31.6
+XCQ_B1     Q_B1     VSS  sky130_fd_pr__cap_mim_m3_1  w=31.6  l=31.6
+XCQ_B2     Q_B2     VSS  sky130_fd_pr__cap_mim_m3_1  w=31.6  l=31.6
+XCQ_B3     Q_B3     VSS  sky130_fd_pr__cap_mim_m3_1  w=31.6  l=31.6
+XCQ_SGN    Q_SGN    VSS  sky130_fd_pr__cap_mim_m3_1  w=31.6  l=31.6
+XCQ_SGN_B  Q_SGN_B  VSS  sky130_fd_pr__cap_mim_m3_1  w=31.6  l=31.6
+
+* ---------------------------------------------------------------------------
 * Wire loads until drawn
 * ---------------------------------------------------------------------------
 
