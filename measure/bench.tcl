@@ -74,7 +74,10 @@ proc bench::transient {path} {
     if {[llength $plots] != 1} {
         return -code error "$path holds [llength $plots] plots where one transient is expected"
     }
-    set plot [lindex $plots 0]
+    return [transient_of $path [lindex $plots 0]]
+}
+
+proc bench::transient_of {path plot} {
     if {[dict get $plot complex] || [string tolower [lindex [dict get $plot variables] 0]] ne "time"} {
         return -code error "$path holds \"[dict get $plot plotname]\", not a transient"
     }
