@@ -6,6 +6,9 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 SLOT_NS := 14
 
+SETTLING_SLOT_NS := 40
+SETTLING_ORDER   := 0 9 1 10 2 11 3 12 4 13 5 14 6 15 7 8 0
+
 .PHONY: all pins sim test test-measure signoff
 
 all: pins
@@ -14,13 +17,17 @@ all: pins
 # Generated bench parts
 # ---------------------------------------------------------------------------
 
-pins: benches/chain_pins.inc benches/compression_pins.inc
+pins: benches/chain_pins.inc benches/compression_pins.inc benches/settling_pins.inc
 
 benches/chain_pins.inc: benches/pins.tcl
 	tclsh benches/pins.tcl $(SLOT_NS) 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 > $@
 
 benches/compression_pins.inc: benches/pins.tcl
 	tclsh benches/pins.tcl $(SLOT_NS) 0 0 0 0 0 0 0 0 1 1 1 1 1 1 1 1 > $@
+
+# every step changes the conducting current by 11 to 19 units
+benches/settling_pins.inc: benches/pins.tcl
+	tclsh benches/pins.tcl $(SETTLING_SLOT_NS) $(SETTLING_ORDER) > $@
 
 # ---------------------------------------------------------------------------
 # Whole chain at typical
