@@ -272,3 +272,90 @@ save garbled.raw [string map {"No. Variables: 4" "No. Var\x01ables 4"} $binary]
 set value "\t7.500000000000000e-01\n"
 set bad [string first $value $ascii]
 save bad_number.raw [string replace $ascii $bad [expr {$bad + [string length $value] - 1}] "\t7.5.0e-01\n"]
+
+# ---------------------------------------------------------------------------
+# settling.raw
+# ---------------------------------------------------------------------------
+
+# 1 GHz, fixed 50 ps steps, 17 slots of 10 ns in the order of
+# measure/settling.tcl. The tone sits at the trapezoidal warp of 1 GHz, and
+# the EMF is 0.1 V at 20 deg. Setting s reads G_s dB and P_s deg in ac
+# (EMF 1 V at 0 deg). After the change into slot k the output amplitude
+# carries a factor 1 + A_k exp(-t / T_k) and the phase b_k exp(-t / T_k).
+# The first slot is off by a fixed +0.01 dB and -0.03 deg instead.
+set settling_order {0 9 1 10 2 11 3 12 4 13 5 14 6 15 7 8 0}
+set settling_gain  {12 12.3 11.8 12.4 12.1 12.2 11.9 12.5 -2 -1.5 -2.2 -1.4 -2.1 -1.6 -2.3 -1.3}
+set settling_phase {110 157 196 -118 -65 -21 22 70 104 150 -160 -110 -80 -25 18 63}
+set settling_step 50e-12
+set settling_tone [expr {atan($pi * 1e9 * $settling_step) / ($pi * $settling_step)}]
+
+proc settling_ac_plot {setting} {
+    set response [polar [expr {0.5 * 10 ** ([lindex $::settling_gain $setting] / 20.0)}] \
+        [lindex $::settling_phase $setting]]
+    set common {0.9 0.01}
+    set columns [list {{1e9 0.0}} [list [plus $common [scaled $response 0.5]]] \
+        [list [plus $common [scaled $response -0.5]]] {{1.0 0.0}}]
+    return [plot_text "AC Analysis" {frequency v(outp) v(outn) v(emf)} $columns 1 binary]
+}
+
+# tails: slot {A T_ns} for gain, slot {b T_ns} for phase
+proc settling_transient {gain_tails phase_tails {stop 170e-9} {frequency ""}} {
+    if {$frequency eq ""} {
+        set frequency $::settling_tone
+    }
+    set points {}
+    set count [expr {int(round($stop / $::settling_step))}]
+    for {set index 0} {$index <= $count} {incr index} {
+        lappend points [expr {$index * $::settling_step}]
+    }
+    set output {}
+    set emf {}
+    foreach moment $points {
+        set slot [expr {min(int(floor($moment / 10e-9 + 1e-9)), 16)}]
+        set setting [lindex $::settling_order $slot]
+        set since [expr {$moment - $slot * 10e-9}]
+        set factor 1.0
+        set shift 0.0
+        if {$slot == 0} {
+            set factor [expr {10 ** (0.01 / 20)}]
+            set shift -0.03
+        }
+        if {[dict exists $gain_tails $slot]} {
+            lassign [dict get $gain_tails $slot] size decay
+            set factor [expr {1 + $size * exp(-$since / ($decay * 1e-9))}]
+        }
+        if {[dict exists $phase_tails $slot]} {
+            lassign [dict get $phase_tails $slot] size decay
+            set shift [expr {$size * exp(-$since / ($decay * 1e-9))}]
+        }
+        set amplitude [expr {0.05 * $factor * 10 ** ([lindex $::settling_gain $setting] / 20.0)}]
+        set phase [expr {20 + [lindex $::settling_phase $setting] + $shift}]
+        lappend output [tone $moment [list [list $frequency $amplitude $phase]]]
+        lappend emf [tone $moment [list [list $frequency 0.1 20]]]
+    }
+    return [plot_text "Transient Analysis" $::transient_names \
+        [transient_columns $points $output $emf] 0 binary]
+}
+
+set settling_ac ""
+for {set setting 0} {$setting < 16} {incr setting} {
+    append settling_ac [settling_ac_plot $setting]
+}
+set gain_tails  {3 {0.25 2} 12 {-0.3 2}}
+set phase_tails {7 {-20 3} 14 {12 3}}
+set settling_text $settling_ac[settling_transient $gain_tails $phase_tails]
+save settling.raw $settling_text
+
+# the same tails in the other slots
+save settling_swapped.raw $settling_ac[settling_transient {3 {-0.3 2} 12 {0.25 2}} \
+    {7 {12 3} 14 {-20 3}}]
+
+# transient ends inside the last slot
+save settling_short.raw $settling_ac[settling_transient $gain_tails $phase_tails 160e-9]
+
+# tone left at 1 GHz, as a deck without the warp would drive it
+save settling_unwarped.raw $settling_ac[settling_transient $gain_tails $phase_tails 170e-9 1e9]
+
+# transient block cut short, and no transient at all
+save settling_truncated.raw [string range $settling_text 0 end-100]
+save settling_ac_only.raw $settling_ac
