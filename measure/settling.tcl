@@ -87,7 +87,7 @@ proc settling::errors {fit reference} {
 }
 
 # Time after the change beyond which every one-cycle fit lies inside the
-# bands. A slot whose last cycle is still outside reports the whole slot.
+# bands. A slot still outside in its last cycle reports the end of that cycle.
 proc settling::settling_time {transient frequency begin slot reference} {
     variable gain_band
     variable phase_band
@@ -167,11 +167,11 @@ proc settling::measure {path frequency step start slot settle window} {
     }
 
     set figures [list \
-        gain_error_db      [figures::worst max $gain_errors] \
-        phase_error_deg    [figures::worst max $phase_errors] \
-        settling_time_ns   [expr {[figures::worst max [lrange $times 1 end]] * 1e9}] \
-        static_gain_error_db   $static_gain \
-        static_phase_error_deg $static_phase]
+        gain_error_db           [figures::worst max $gain_errors] \
+        phase_error_deg         [figures::worst max $phase_errors] \
+        settling_time_ns        [expr {[figures::worst max [lrange $times 1 end]] * 1e9}] \
+        static_gain_error_db    $static_gain \
+        static_phase_error_deg  $static_phase]
     foreach setting [lsort -integer [dict keys $rows]] {
         lappend figures {*}[dict get $rows $setting]
     }
