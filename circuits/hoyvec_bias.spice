@@ -32,7 +32,9 @@ XMS3  SU    NG    VSS   VSS   sky130_fd_pr__nfet_01v8   w=4    l=1    nf=1   ad=
 * ---------------------------------------------------------------------------
 
 XM5   IB_LNA PG   VDD   VDD   sky130_fd_pr__pfet_01v8   w=32   l=1    nf=8   ad=4.64 as=5.8  pd=34.3 ps=42.9
-XM6   IB_VM  PG   VDD   VDD   sky130_fd_pr__pfet_01v8   w=32   l=1    nf=8   ad=4.64 as=5.8  pd=34.3 ps=42.9
+* 200 uA, so the gate of the 30 VM tail units recovers within a few ns after
+* a code change kicks it
+XM6   IB_VM  PG   VDD   VDD   sky130_fd_pr__pfet_01v8   w=128  l=1    nf=32  ad=18.56 as=19.72 pd=137.3 ps=145.9
 XM7   IB_OUT PG   VDD   VDD   sky130_fd_pr__pfet_01v8   w=32   l=1    nf=8   ad=4.64 as=5.8  pd=34.3 ps=42.9
 
 * ---------------------------------------------------------------------------
@@ -52,12 +54,14 @@ XCV1  VCM_VM VSS                sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * Output common mode
 * ---------------------------------------------------------------------------
 
-* the output pair device scaled to 50 uA, on a drop for its tail
-XM9   VCM_OUT PG  VDD   VDD   sky130_fd_pr__pfet_01v8   w=32   l=1    nf=8   ad=4.64 as=5.8  pd=34.3 ps=42.9
-XMR2  VCM_OUT VCM_OUT NR2 VSS sky130_fd_pr__nfet_01v8   w=0.93 l=0.15 nf=1   ad=0.27 as=0.27 pd=2.44 ps=2.44
-* 0.30 V at tt, VCM_OUT 1.30 V
-XRR2  NR2   VSS   VSS         sky130_fd_pr__res_high_po w=1.41 l=26
-XCV2  VCM_OUT VSS               sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* The output pair device scaled to 400 uA, on a drop for its tail. VCM_OUT
+* carries the common-mode step that a code change puts through the output
+* coupling capacitors, so it runs at eight times the other references and has
+* no decoupling capacitor. About 1 kohm here settles that step within 10 ns.
+XM9   VCM_OUT PG  VDD   VDD   sky130_fd_pr__pfet_01v8   w=256  l=1    nf=64  ad=37.12 as=38.28 pd=274.6 ps=283.1
+XMR2  VCM_OUT VCM_OUT NR2 VSS sky130_fd_pr__nfet_01v8   w=11.16 l=0.15 nf=4  ad=1.618 as=2.427 pd=12.32 ps=18.48
+* 0.33 V at tt, VCM_OUT 1.23 V
+XRR2  NR2   VSS   VSS         sky130_fd_pr__res_high_po w=5.73 l=13.2
 
 * ---------------------------------------------------------------------------
 * Wire loads until drawn

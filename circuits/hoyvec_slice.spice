@@ -2,7 +2,7 @@
 * hoyvec_slice.spice    one gilbert unit of the vector modulator
 * ---------------------------------------------------------------------------
 
-.subckt hoyvec_slice VSS INP INN SUMP SUMN SGN SGN_B BIT NBIAS
+.subckt hoyvec_slice VDD VSS INP INN SUMP SUMN SGN SGN_B BIT NBIAS
 
 * tail unit
 * Vdsat 0.1 V at ss and 0.2 V at ff for the 0.27 mA unit, L 0.5 for matching.
@@ -11,6 +11,12 @@ XTAIL  TAIL   NBIAS  VSS    VSS  sky130_fd_pr__nfet_01v8  w=40.5  l=0.5   nf=27 
 * bit switch
 * Drop about 20 mV at ss to leave the tail its headroom.
 XSW    SOURCE BIT    TAIL   VSS  sky130_fd_pr__nfet_01v8  w=12    l=0.15  nf=4   ad=1.74   as=2.61   pd=13.16  ps=19.74
+
+* source pull-up
+* Holds the pair's common source at VDD while the bit is low. Left floating,
+* the off pair drifts out of weak inversion over tens of ns and moves its
+* gate load on the filter after every code change.
+XPU    SOURCE BIT    VDD    VDD  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  nf=1   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 
 * input pair
 * Effective overdrive 2I/gm of 0.15 V at ss, 0.2 V at tt and 0.26 V at ff.

@@ -10,9 +10,11 @@
 * ---------------------------------------------------------------------------
 * Unit-current mirror
 * ---------------------------------------------------------------------------
-* Narrower fingers than the tails give a ratio of 5.8, which sets the 0.27 mA
-* unit from 50 uA at the tails' lower drain voltage.
-XDIODE   IB_VM  IB_VM  VSS  VSS  sky130_fd_pr__nfet_01v8  w=7    l=0.5  nf=5  ad=1.218  as=1.218  pd=10.14  ps=10.14
+* Narrower fingers than the tails give a ratio of 1.45, which sets the 0.27 mA
+* unit from 200 uA at the tails' lower drain voltage. The diode current is
+* four units' worth so that the shared gate recovers within a few ns when
+* a code change turns many tails off at once.
+XDIODE   IB_VM  IB_VM  VSS  VSS  sky130_fd_pr__nfet_01v8  w=28   l=0.5  nf=20 ad=4.06   as=4.466  pd=33.8   ps=37.18
 
 * ---------------------------------------------------------------------------
 * Summing load
@@ -26,40 +28,40 @@ XRN2     VDD  SUMN  VSS  sky130_fd_pr__res_high_po  w=5.73  l=2.6
 * ---------------------------------------------------------------------------
 * I slices
 * ---------------------------------------------------------------------------
-XI0_0    VSS  IP    IN    SUMP SUMN I_SGN I_SGN_B I_B0 IB_VM  hoyvec_slice
-XI1_0    VSS  IP    IN    SUMP SUMN I_SGN I_SGN_B I_B1 IB_VM  hoyvec_slice
-XI1_1    VSS  IP    IN    SUMP SUMN I_SGN I_SGN_B I_B1 IB_VM  hoyvec_slice
-XI2_0    VSS  IP    IN    SUMP SUMN I_SGN I_SGN_B I_B2 IB_VM  hoyvec_slice
-XI2_1    VSS  IP    IN    SUMP SUMN I_SGN I_SGN_B I_B2 IB_VM  hoyvec_slice
-XI2_2    VSS  IP    IN    SUMP SUMN I_SGN I_SGN_B I_B2 IB_VM  hoyvec_slice
-XI2_3    VSS  IP    IN    SUMP SUMN I_SGN I_SGN_B I_B2 IB_VM  hoyvec_slice
-XI3_0    VSS  IP    IN    SUMP SUMN I_SGN I_SGN_B I_B3 IB_VM  hoyvec_slice
-XI3_1    VSS  IP    IN    SUMP SUMN I_SGN I_SGN_B I_B3 IB_VM  hoyvec_slice
-XI3_2    VSS  IP    IN    SUMP SUMN I_SGN I_SGN_B I_B3 IB_VM  hoyvec_slice
-XI3_3    VSS  IP    IN    SUMP SUMN I_SGN I_SGN_B I_B3 IB_VM  hoyvec_slice
-XI3_4    VSS  IP    IN    SUMP SUMN I_SGN I_SGN_B I_B3 IB_VM  hoyvec_slice
-XI3_5    VSS  IP    IN    SUMP SUMN I_SGN I_SGN_B I_B3 IB_VM  hoyvec_slice
-XI3_6    VSS  IP    IN    SUMP SUMN I_SGN I_SGN_B I_B3 IB_VM  hoyvec_slice
-XI3_7    VSS  IP    IN    SUMP SUMN I_SGN I_SGN_B I_B3 IB_VM  hoyvec_slice
+XI0_0    VDD  VSS  IP    IN    SUMP SUMN I_SGN I_SGN_B I_B0 IB_VM  hoyvec_slice
+XI1_0    VDD  VSS  IP    IN    SUMP SUMN I_SGN I_SGN_B I_B1 IB_VM  hoyvec_slice
+XI1_1    VDD  VSS  IP    IN    SUMP SUMN I_SGN I_SGN_B I_B1 IB_VM  hoyvec_slice
+XI2_0    VDD  VSS  IP    IN    SUMP SUMN I_SGN I_SGN_B I_B2 IB_VM  hoyvec_slice
+XI2_1    VDD  VSS  IP    IN    SUMP SUMN I_SGN I_SGN_B I_B2 IB_VM  hoyvec_slice
+XI2_2    VDD  VSS  IP    IN    SUMP SUMN I_SGN I_SGN_B I_B2 IB_VM  hoyvec_slice
+XI2_3    VDD  VSS  IP    IN    SUMP SUMN I_SGN I_SGN_B I_B2 IB_VM  hoyvec_slice
+XI3_0    VDD  VSS  IP    IN    SUMP SUMN I_SGN I_SGN_B I_B3 IB_VM  hoyvec_slice
+XI3_1    VDD  VSS  IP    IN    SUMP SUMN I_SGN I_SGN_B I_B3 IB_VM  hoyvec_slice
+XI3_2    VDD  VSS  IP    IN    SUMP SUMN I_SGN I_SGN_B I_B3 IB_VM  hoyvec_slice
+XI3_3    VDD  VSS  IP    IN    SUMP SUMN I_SGN I_SGN_B I_B3 IB_VM  hoyvec_slice
+XI3_4    VDD  VSS  IP    IN    SUMP SUMN I_SGN I_SGN_B I_B3 IB_VM  hoyvec_slice
+XI3_5    VDD  VSS  IP    IN    SUMP SUMN I_SGN I_SGN_B I_B3 IB_VM  hoyvec_slice
+XI3_6    VDD  VSS  IP    IN    SUMP SUMN I_SGN I_SGN_B I_B3 IB_VM  hoyvec_slice
+XI3_7    VDD  VSS  IP    IN    SUMP SUMN I_SGN I_SGN_B I_B3 IB_VM  hoyvec_slice
 
 * ---------------------------------------------------------------------------
 * Q slices
 * ---------------------------------------------------------------------------
-XQ0_0    VSS  QP    QN    SUMP SUMN Q_SGN Q_SGN_B Q_B0 IB_VM  hoyvec_slice
-XQ1_0    VSS  QP    QN    SUMP SUMN Q_SGN Q_SGN_B Q_B1 IB_VM  hoyvec_slice
-XQ1_1    VSS  QP    QN    SUMP SUMN Q_SGN Q_SGN_B Q_B1 IB_VM  hoyvec_slice
-XQ2_0    VSS  QP    QN    SUMP SUMN Q_SGN Q_SGN_B Q_B2 IB_VM  hoyvec_slice
-XQ2_1    VSS  QP    QN    SUMP SUMN Q_SGN Q_SGN_B Q_B2 IB_VM  hoyvec_slice
-XQ2_2    VSS  QP    QN    SUMP SUMN Q_SGN Q_SGN_B Q_B2 IB_VM  hoyvec_slice
-XQ2_3    VSS  QP    QN    SUMP SUMN Q_SGN Q_SGN_B Q_B2 IB_VM  hoyvec_slice
-XQ3_0    VSS  QP    QN    SUMP SUMN Q_SGN Q_SGN_B Q_B3 IB_VM  hoyvec_slice
-XQ3_1    VSS  QP    QN    SUMP SUMN Q_SGN Q_SGN_B Q_B3 IB_VM  hoyvec_slice
-XQ3_2    VSS  QP    QN    SUMP SUMN Q_SGN Q_SGN_B Q_B3 IB_VM  hoyvec_slice
-XQ3_3    VSS  QP    QN    SUMP SUMN Q_SGN Q_SGN_B Q_B3 IB_VM  hoyvec_slice
-XQ3_4    VSS  QP    QN    SUMP SUMN Q_SGN Q_SGN_B Q_B3 IB_VM  hoyvec_slice
-XQ3_5    VSS  QP    QN    SUMP SUMN Q_SGN Q_SGN_B Q_B3 IB_VM  hoyvec_slice
-XQ3_6    VSS  QP    QN    SUMP SUMN Q_SGN Q_SGN_B Q_B3 IB_VM  hoyvec_slice
-XQ3_7    VSS  QP    QN    SUMP SUMN Q_SGN Q_SGN_B Q_B3 IB_VM  hoyvec_slice
+XQ0_0    VDD  VSS  QP    QN    SUMP SUMN Q_SGN Q_SGN_B Q_B0 IB_VM  hoyvec_slice
+XQ1_0    VDD  VSS  QP    QN    SUMP SUMN Q_SGN Q_SGN_B Q_B1 IB_VM  hoyvec_slice
+XQ1_1    VDD  VSS  QP    QN    SUMP SUMN Q_SGN Q_SGN_B Q_B1 IB_VM  hoyvec_slice
+XQ2_0    VDD  VSS  QP    QN    SUMP SUMN Q_SGN Q_SGN_B Q_B2 IB_VM  hoyvec_slice
+XQ2_1    VDD  VSS  QP    QN    SUMP SUMN Q_SGN Q_SGN_B Q_B2 IB_VM  hoyvec_slice
+XQ2_2    VDD  VSS  QP    QN    SUMP SUMN Q_SGN Q_SGN_B Q_B2 IB_VM  hoyvec_slice
+XQ2_3    VDD  VSS  QP    QN    SUMP SUMN Q_SGN Q_SGN_B Q_B2 IB_VM  hoyvec_slice
+XQ3_0    VDD  VSS  QP    QN    SUMP SUMN Q_SGN Q_SGN_B Q_B3 IB_VM  hoyvec_slice
+XQ3_1    VDD  VSS  QP    QN    SUMP SUMN Q_SGN Q_SGN_B Q_B3 IB_VM  hoyvec_slice
+XQ3_2    VDD  VSS  QP    QN    SUMP SUMN Q_SGN Q_SGN_B Q_B3 IB_VM  hoyvec_slice
+XQ3_3    VDD  VSS  QP    QN    SUMP SUMN Q_SGN Q_SGN_B Q_B3 IB_VM  hoyvec_slice
+XQ3_4    VDD  VSS  QP    QN    SUMP SUMN Q_SGN Q_SGN_B Q_B3 IB_VM  hoyvec_slice
+XQ3_5    VDD  VSS  QP    QN    SUMP SUMN Q_SGN Q_SGN_B Q_B3 IB_VM  hoyvec_slice
+XQ3_6    VDD  VSS  QP    QN    SUMP SUMN Q_SGN Q_SGN_B Q_B3 IB_VM  hoyvec_slice
+XQ3_7    VDD  VSS  QP    QN    SUMP SUMN Q_SGN Q_SGN_B Q_B3 IB_VM  hoyvec_slice
 
 * ---------------------------------------------------------------------------
 * Wire loads until drawn
