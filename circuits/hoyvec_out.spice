@@ -18,29 +18,30 @@ XRBN     GATEN  VCM_OUT  VSS  sky130_fd_pr__res_high_po  w=1.41  l=4.5
 * ---------------------------------------------------------------------------
 * Tail mirror
 * ---------------------------------------------------------------------------
-* A narrower diode finger gives a ratio of 67, which sets 3 mA from 50 uA at
-* the tail's lower drain voltage.
+* A narrower diode finger gives a ratio of 134, which sets 5.8 mA from 50 uA
+* at the tail's lower drain voltage.
 XDIODE   IB_OUT IB_OUT   VSS   VSS  sky130_fd_pr__nfet_01v8  w=2.7  l=0.3   nf=1   ad=0.783  as=0.783  pd=6.58    ps=6.58
-XTAIL    TAIL   IB_OUT   VSS   VSS  sky130_fd_pr__nfet_01v8  w=180  l=0.3   nf=60  ad=26.1   as=26.97  pd=191.4   ps=197.82
+XTAIL    TAIL   IB_OUT   VSS   VSS  sky130_fd_pr__nfet_01v8  w=360  l=0.3   nf=120 ad=52.2   as=53.07  pd=394.8   ps=401.4
 
 * ---------------------------------------------------------------------------
 * Input pair and cascode
 * ---------------------------------------------------------------------------
-* Effective overdrive 2I/gm is 0.22 V at ss, for 1 dB compression near 250 mV
-* peak differential. There is no degeneration because the gain cannot spare it.
+* Current and width are set by noise. At 2.9 mA a side the pair refers about
+* 0.5 to the noise factor at ff, and 2I/gm is still 0.18 V at ss. There is no
+* degeneration because the gain cannot spare it.
 * Each gate drives the opposite output, so the stage does not invert.
-XINP     CASN   GATEP    TAIL  VSS  sky130_fd_pr__nfet_01v8  w=28   l=0.15  nf=4   ad=4.06   as=6.09   pd=29.16   ps=43.74
-XINN     CASP   GATEN    TAIL  VSS  sky130_fd_pr__nfet_01v8  w=28   l=0.15  nf=4   ad=4.06   as=6.09   pd=29.16   ps=43.74
+XINP     CASN   GATEP    TAIL  VSS  sky130_fd_pr__nfet_01v8  w=84   l=0.15  nf=12  ad=12.18  as=14.21  pd=87.48   ps=102.1
+XINN     CASP   GATEN    TAIL  VSS  sky130_fd_pr__nfet_01v8  w=84   l=0.15  nf=12  ad=12.18  as=14.21  pd=87.48   ps=102.1
 
-* Cascode gates sit at VDD, which leaves enough headroom at every corner.
-XCASN    OUTN   VDD      CASN  VSS  sky130_fd_pr__nfet_01v8  w=28   l=0.15  nf=4   ad=4.06   as=6.09   pd=29.16   ps=43.74
-XCASP    OUTP   VDD      CASP  VSS  sky130_fd_pr__nfet_01v8  w=28   l=0.15  nf=4   ad=4.06   as=6.09   pd=29.16   ps=43.74
+* Cascode gates sit at VDD, which leaves at least 0.12 V over Vdsat at ff.
+XCASN    OUTN   VDD      CASN  VSS  sky130_fd_pr__nfet_01v8  w=56   l=0.15  nf=8   ad=8.12   as=10.15  pd=58.32   ps=72.9
+XCASP    OUTP   VDD      CASP  VSS  sky130_fd_pr__nfet_01v8  w=56   l=0.15  nf=8   ad=8.12   as=10.15  pd=58.32   ps=72.9
 
 * ---------------------------------------------------------------------------
 * Loads
 * ---------------------------------------------------------------------------
-XRLP     VDD    OUTP     VSS  sky130_fd_pr__res_high_po  w=5.73  l=4.8
-XRLN     VDD    OUTN     VSS  sky130_fd_pr__res_high_po  w=5.73  l=4.8
+XRLP     VDD    OUTP     VSS  sky130_fd_pr__res_high_po  w=5.73  l=2.4
+XRLN     VDD    OUTN     VSS  sky130_fd_pr__res_high_po  w=5.73  l=2.4
 
 * ---------------------------------------------------------------------------
 * Wire loads until drawn

@@ -40,17 +40,18 @@ XC13  B270  AN    sky130_fd_pr__cap_mim_m3_1  w=10.02  l=10.02
 * Stage 2, pole at 2.48 GHz
 * ---------------------------------------------------------------------------
 
-* 320 ohm
-XR20  B0    IP    VSS  sky130_fd_pr__res_high_po  w=2.85  l=1.55
-XR21  B90   QP    VSS  sky130_fd_pr__res_high_po  w=2.85  l=1.55
-XR22  B180  IN    VSS  sky130_fd_pr__res_high_po  w=2.85  l=1.55
-XR23  B270  QN    VSS  sky130_fd_pr__res_high_po  w=2.85  l=1.55
+* 380 ohm, above stage 1, so the filter loads the LNA less and passes
+* 0.3 dB more to the VGA gates
+XR20  B0    IP    VSS  sky130_fd_pr__res_high_po  w=2.85  l=2.05
+XR21  B90   QP    VSS  sky130_fd_pr__res_high_po  w=2.85  l=2.05
+XR22  B180  IN    VSS  sky130_fd_pr__res_high_po  w=2.85  l=2.05
+XR23  B270  QN    VSS  sky130_fd_pr__res_high_po  w=2.85  l=2.05
 
-* 200 fF, MIM alone
-XC20  IP    B270  sky130_fd_pr__cap_mim_m3_1  w=9.86   l=9.86
-XC21  QP    B0    sky130_fd_pr__cap_mim_m3_1  w=9.86   l=9.86
-XC22  IN    B90   sky130_fd_pr__cap_mim_m3_1  w=9.86   l=9.86
-XC23  QN    B180  sky130_fd_pr__cap_mim_m3_1  w=9.86   l=9.86
+* 170 fF, MIM alone
+XC20  IP    B270  sky130_fd_pr__cap_mim_m3_1  w=9.07   l=9.07
+XC21  QP    B0    sky130_fd_pr__cap_mim_m3_1  w=9.07   l=9.07
+XC22  IN    B90   sky130_fd_pr__cap_mim_m3_1  w=9.07   l=9.07
+XC23  QN    B180  sky130_fd_pr__cap_mim_m3_1  w=9.07   l=9.07
 
 * ---------------------------------------------------------------------------
 * Estimated parasitics until drawn
