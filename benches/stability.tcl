@@ -94,7 +94,56 @@ proc probe_lna {lines} {
     return $output
 }
 
-set cells [probe_lna [read_lines $netlist]]
+# Copy the top level as hoyvec_tian, whose LNA instance is the probed one,
+# so the filter, VM core, output stage, decoupling and wire loads stay those
+# of the product.
+proc probe_top {lines} {
+    set output {}
+    set inside 0
+    set found 0
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt" && [string tolower [lindex $words 1]] eq "hoyvec"} {
+            set inside 1
+            lset words 1 hoyvec_tian
+            lappend words TIAN_BREAK_P TIAN_GATE_P TIAN_BREAK_N TIAN_GATE_N
+            lappend output [join $words " "]
+            continue
+        }
+        if {$inside && $first eq ".ends"} {
+            lappend output ".ends hoyvec_tian"
+            set inside 0
+            continue
+        }
+        if {$inside} {
+            if {[lsearch -nocase -regexp $words {^TIAN_}] >= 0} {
+                fail "the top level already uses a node named TIAN_*"
+            }
+            if {[string tolower [lindex $words end]] eq "hoyvec_lna"} {
+                if {[llength $words] != 9} {
+                    fail "hoyvec_lna instance [lindex $words 0] has [expr {[llength $words] - 2}] pins, expected 7"
+                }
+                set words [linsert [lrange $words 0 end-1] end \
+                    TIAN_BREAK_P TIAN_GATE_P TIAN_BREAK_N TIAN_GATE_N hoyvec_lna_tian]
+                incr found
+            }
+        }
+        if {$inside} {
+            lappend output [join $words " "]
+        }
+    }
+    if {$found != 1} {
+        fail "the top level holds $found hoyvec_lna instances, expected 1"
+    }
+    return $output
+}
+
+set top [file join circuits hoyvec.spice]
+if {![file readable $top]} {
+    fail "cannot read $top"
+}
+set cells [concat [probe_lna [read_lines $netlist]] [list ""] [probe_top [read_lines $top]]]
 set probed [file join $workdir cells_tian.spice]
 set handle [open $probed w]
 puts $handle [join $cells "\n"]
@@ -104,41 +153,50 @@ close $handle
 # Deck
 # ---------------------------------------------------------------------------
 
+# The lightest and heaviest gate loads: every bit of I and Q off, then on.
+set codes {0 15}
+set bits {VIB0 VIB1 VIB2 VIB3 VQB0 VQB1 VQB2 VQB3}
+
 # Both halves are driven at once, in antiphase for the differential loop
 # and in phase for the common-mode loop. Each loop is read on the P half.
 set experiments {}
-foreach {mode phase} {dm 180 cm 0} {
+foreach code $codes {
+    foreach source $bits {
+        lappend experiments "alter $source dc = [expr {$code ? $vdd : 0}]"
+    }
     lappend experiments \
-        "alter @VTP\[acmag\] = 1" \
-        "alter @VTN\[acmag\] = 1" \
-        "alter @VTN\[acphase\] = $phase" \
-        "alter @ITP\[acmag\] = 0" \
-        "alter @ITN\[acmag\] = 0" \
-        "ac dec 40 1e7 5e10" \
-        "wrdata $workdir/tian_voltage_$mode.txt v(GP) v(BREAK_P)" \
-        "alter @VTP\[acmag\] = 0" \
-        "alter @VTN\[acmag\] = 0" \
-        "alter @ITP\[acmag\] = 1" \
-        "alter @ITN\[acmag\] = 1" \
-        "alter @ITN\[acphase\] = $phase" \
-        "ac dec 40 1e7 5e10" \
-        "wrdata $workdir/tian_current_$mode.txt i(VTP)" \
-        ""
+        "op" \
+        "print @m.xdut.xlna.xmnp.msky130_fd_pr__nfet_01v8\[gm\] @m.xdut.xlna.xmpp.msky130_fd_pr__pfet_01v8\[gm\]" \
+        "print @m.xdut.xlna.xmnp.msky130_fd_pr__nfet_01v8\[gds\] @m.xdut.xlna.xmpp.msky130_fd_pr__pfet_01v8\[gds\]"
+    foreach {mode phase} {dm 180 cm 0} {
+        set case ${mode}_code$code
+        lappend experiments \
+            "alter @VTP\[acmag\] = 1" \
+            "alter @VTN\[acmag\] = 1" \
+            "alter @VTN\[acphase\] = $phase" \
+            "alter @ITP\[acmag\] = 0" \
+            "alter @ITN\[acmag\] = 0" \
+            "ac dec 40 1e7 5e10" \
+            "wrdata $workdir/tian_voltage_$case.txt v(GP) v(BREAK_P)" \
+            "alter @VTP\[acmag\] = 0" \
+            "alter @VTN\[acmag\] = 0" \
+            "alter @ITP\[acmag\] = 1" \
+            "alter @ITN\[acmag\] = 1" \
+            "alter @ITN\[acphase\] = $phase" \
+            "ac dec 40 1e7 5e10" \
+            "wrdata $workdir/tian_current_$case.txt i(VTP)" \
+            ""
+    }
 }
 
 set deck [file join $workdir stability.sp]
 set handle [open $deck w]
-puts $handle "hoyvec_lna loop gain by Tian's method
+puts $handle "hoyvec_lna loop gain by Tian's method, with the chain as load
 
 .include $header
 .include $probed
 
 VDD    VDD     0       $vdd
-
-* bias, with next-stage diodes on the unused references
-XBIAS  VDD  0  IB_LNA  IB_VM  IB_OUT  VCM_VM  VCM_OUT  hoyvec_bias
-XDVM   IB_VM   IB_VM   0  0  sky130_fd_pr__nfet_01v8  w=7    l=0.5  nf=5  ad=1.218 as=1.218 pd=10.14 ps=10.14
-XDOUT  IB_OUT  IB_OUT  0  0  sky130_fd_pr__nfet_01v8  w=2.7  l=0.3  nf=1  ad=0.783 as=0.783 pd=6.58  ps=6.58
 
 * source, 100 ohm differential, quiet
 Vs     emf     0       dc 0  ac 0
@@ -147,7 +205,10 @@ ESN    SRCN    0       emf  0  -0.5
 RSP    SRCP    RFIN_P  50   noisy=0
 RSN    SRCN    RFIN_N  50   noisy=0
 
-XLNA   VDD  0  RFIN_P  RFIN_N  OUTP  OUTN  IB_LNA  BREAK_P  GP  BREAK_N  GN  hoyvec_lna_tian
+XDUT   VDD 0 RFIN_P RFIN_N OUTP OUTN
++      P_I_B0 P_I_B1 P_I_B2 P_I_B3 P_I_SGN P_I_SGN_B
++      P_Q_B0 P_Q_B1 P_Q_B2 P_Q_B3 P_Q_SGN P_Q_SGN_B
++      BREAK_P GP BREAK_N GN  hoyvec_tian
 
 * probes
 VTP    GP      BREAK_P  dc 0  ac 0
@@ -155,18 +216,40 @@ VTN    GN      BREAK_N  dc 0  ac 0
 ITP    0       GP       dc 0  ac 0
 ITN    0       GN       dc 0  ac 0
 
-* filter and VGA gates as in state 0
-XPPF   0  OUTP  OUTN  IP  IN  QP  QN  VCM_VM  hoyvec_ppf
-XLIP   IP  0  sky130_fd_pr__cap_mim_m3_1  w=6.18  l=6.18
-XLIN   IN  0  sky130_fd_pr__cap_mim_m3_1  w=6.18  l=6.18
-XLQP   QP  0  sky130_fd_pr__cap_mim_m3_1  w=3.39  l=3.39
-XLQN   QN  0  sky130_fd_pr__cap_mim_m3_1  w=3.39  l=3.39
+* control pins, codes set by alter, both signs positive
+VIB0   D_I_B0     0  0
+VIB1   D_I_B1     0  0
+VIB2   D_I_B2     0  0
+VIB3   D_I_B3     0  0
+VIS    D_I_SGN    0  $vdd
+VISB   D_I_SGN_B  0  0
+VQB0   D_Q_B0     0  0
+VQB1   D_Q_B1     0  0
+VQB2   D_Q_B2     0  0
+VQB3   D_Q_B3     0  0
+VQS    D_Q_SGN    0  $vdd
+VQSB   D_Q_SGN_B  0  0
+
+RDI0   D_I_B0     P_I_B0     500
+RDI1   D_I_B1     P_I_B1     500
+RDI2   D_I_B2     P_I_B2     500
+RDI3   D_I_B3     P_I_B3     500
+RDIS   D_I_SGN    P_I_SGN    500
+RDISB  D_I_SGN_B  P_I_SGN_B  500
+RDQ0   D_Q_B0     P_Q_B0     500
+RDQ1   D_Q_B1     P_Q_B1     500
+RDQ2   D_Q_B2     P_Q_B2     500
+RDQ3   D_Q_B3     P_Q_B3     500
+RDQS   D_Q_SGN    P_Q_SGN    500
+RDQSB  D_Q_SGN_B  P_Q_SGN_B  500
+
+* mixer input model, 100 fF a side and a quiet 1 kohm
+XCLP   OUTP  0     sky130_fd_pr__cap_mim_m3_1  w=6.92 l=6.92
+XCLN   OUTN  0     sky130_fd_pr__cap_mim_m3_1  w=6.92 l=6.92
+RLOAD  OUTP  OUTN  1k    noisy=0
 
 .control
 set wr_singlescale
-op
-print @m.xlna.xmnp.msky130_fd_pr__nfet_01v8\[gm\] @m.xlna.xmpp.msky130_fd_pr__pfet_01v8\[gm\]
-print @m.xlna.xmnp.msky130_fd_pr__nfet_01v8\[gds\] @m.xlna.xmpp.msky130_fd_pr__pfet_01v8\[gds\]
 
 [join $experiments "\n"]
 rusage time
@@ -180,8 +263,14 @@ close $handle
 # Simulation
 # ---------------------------------------------------------------------------
 
-foreach mode {dm cm} {
-    file delete -force [file join $workdir tian_voltage_$mode.txt] [file join $workdir tian_current_$mode.txt]
+set cases {}
+foreach code $codes {
+    foreach mode {dm cm} {
+        lappend cases ${mode}_code$code
+    }
+}
+foreach case $cases {
+    file delete -force [file join $workdir tian_voltage_$case.txt] [file join $workdir tian_current_$case.txt]
 }
 set log [file join $workdir stability.log]
 if {[catch {exec sh -c "cd '$workdir' && ngspice -b stability.sp" > $log 2>@1} message]} {
@@ -193,47 +282,46 @@ close $handle
 if {[regexp -line {^(Error|ERROR).*$} $text line]} {
     fail "ngspice reported: $line"
 }
+# A failed operating point falls back to a transient one without an error.
+if {[regexp -nocase -line {^.*transient op.*$} $text line]} {
+    fail "operating point not found directly: $line"
+}
 puts "ngspice log: $log"
 
 # ---------------------------------------------------------------------------
 # Loop gain
 # ---------------------------------------------------------------------------
 
-set margin {}
-foreach mode {dm cm} {
+set margins {}
+foreach case $cases {
     if {[catch {
-        set voltage [tian::read_table [file join $workdir tian_voltage_$mode.txt] 5]
-        set current [tian::read_table [file join $workdir tian_current_$mode.txt] 3]
+        set voltage [tian::read_table [file join $workdir tian_voltage_$case.txt] 5]
+        set current [tian::read_table [file join $workdir tian_current_$case.txt] 3]
         if {[llength $voltage] != [llength $current]} {
-            error "sweeps of $mode differ in length"
+            error "sweeps of $case differ in length"
         }
-        set gain($mode) [tian::loop_gain $voltage $current]
-        set smallest [tian::modulus_margin $gain($mode)]
+        set gain($case) [tian::loop_gain $voltage $current]
+        dict set margins $case [tian::modulus_margin $gain($case)]
     } message]} {
         fail $message
     }
-    set margin_of($mode) $smallest
-    if {$margin eq "" || $smallest < $margin} {
-        set margin $smallest
-    }
 }
 
-# differential T nearest 100 MHz
-set nearest {}
-foreach point $gain(dm) {
-    set distance [expr {abs(log10([lindex $point 0] / 1e8))}]
-    if {$nearest eq "" || $distance < $nearest} {
-        set nearest $distance
-        set at_100 [lindex $point 1]
+if {[catch {
+    set worst [tian::worst $margins]
+    foreach code $codes {
+        set at_100($code) [tian::nearest $gain(dm_code$code) 1e8]
     }
+} message]} {
+    fail $message
 }
-if {$nearest > 0.01} {
-    fail "no sweep point near 100 MHz"
-}
-set phase_100 [complex::degrees $at_100]
 
-puts [format "modulus_margin_dm = %.4f" $margin_of(dm)]
-puts [format "modulus_margin_cm = %.4f" $margin_of(cm)]
-puts [format "loop_gain_dm_100mhz = %.4f" [complex::magnitude $at_100]]
-puts [format "loop_phase_dm_100mhz_deg = %.2f" $phase_100]
-puts [format "modulus_margin = %.4f" $margin]
+dict for {case margin} $margins {
+    puts [format "modulus_margin_%s = %.4f" $case $margin]
+}
+foreach code $codes {
+    puts [format "loop_gain_dm_code%d_100mhz = %.4f" $code [complex::magnitude $at_100($code)]]
+    puts [format "loop_phase_dm_code%d_100mhz_deg = %.2f" $code [complex::degrees $at_100($code)]]
+}
+puts "worst loop: [lindex $worst 0]"
+puts [format "modulus_margin = %.4f" [lindex $worst 1]]

@@ -76,3 +76,37 @@ proc tian::modulus_margin {gain} {
     }
     return $smallest
 }
+
+# T at the sweep point nearest a frequency
+proc tian::nearest {gain frequency} {
+    set distance {}
+    foreach point $gain {
+        set step [expr {abs(log10([lindex $point 0] / $frequency))}]
+        if {$distance eq "" || $step < $distance} {
+            set distance $step
+            set value [lindex $point 1]
+        }
+    }
+    # a grid of 40 points a decade lies within 0.0125 decade of any frequency
+    if {$distance eq "" || $distance > 0.0125} {
+        return -code error "no sweep point near $frequency Hz"
+    }
+    return $value
+}
+
+# case and margin of the smallest entry of a dict of case -> margin
+proc tian::worst {margins} {
+    set worst {}
+    dict for {name margin} $margins {
+        if {![string is double -strict $margin] || $margin != $margin} {
+            return -code error "margin of $name is not a number: $margin"
+        }
+        if {$worst eq "" || $margin < [lindex $worst 1]} {
+            set worst [list $name $margin]
+        }
+    }
+    if {$worst eq ""} {
+        return -code error "no margins"
+    }
+    return $worst
+}

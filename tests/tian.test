@@ -97,5 +97,53 @@ test tian-3.5 {a missing table fails} -body {
     tian::read_table [file join $work absent.txt] 3
 } -returnCodes error -match glob -result {missing *}
 
+# ---------------------------------------------------------------------------
+# Point nearest a frequency
+# ---------------------------------------------------------------------------
+
+test tian-4.1 {the point nearest 100 MHz} -body {
+    tian::nearest {{9.44e7 {1 0}} {1e8 {6 -2}} {1.06e8 {5 -3}}} 1e8
+} -result {6 -2}
+
+test tian-4.2 {a point off the grid is taken when close enough} -body {
+    tian::nearest {{5e7 {1 0}} {1.02e8 {6 -2}}} 1e8
+} -result {6 -2}
+
+test tian-4.3 {a sweep that misses the frequency fails} -body {
+    tian::nearest {{1e9 {1 0}} {2e9 {0.5 0}}} 1e8
+} -returnCodes error -match glob -result {no sweep point near*}
+
+test tian-4.4 {an empty sweep fails} -body {
+    tian::nearest {} 1e8
+} -returnCodes error -match glob -result {no sweep point near*}
+
+# ---------------------------------------------------------------------------
+# Worst of the loops and codes
+# ---------------------------------------------------------------------------
+
+test tian-5.1 {smallest margin, smaller one last} -body {
+    tian::worst {dm_code0 0.95 cm_code15 0.62}
+} -result {cm_code15 0.62}
+
+test tian-5.2 {smallest margin, smaller one first} -body {
+    tian::worst {cm_code15 0.62 dm_code0 0.95}
+} -result {cm_code15 0.62}
+
+test tian-5.3 {no margins fail} -body {
+    tian::worst {}
+} -returnCodes error -result {no margins}
+
+test tian-5.4 {a margin that is not a number fails} -body {
+    tian::worst {dm_code0 0.95 cm_code0 0.9x}
+} -returnCodes error -match glob -result {margin of cm_code0 is not a number*}
+
+test tian-5.5 {a NaN margin fails} -body {
+    tian::worst {dm_code0 NaN cm_code0 0.9}
+} -returnCodes error -match glob -result {margin of dm_code0 is not a number*}
+
+test tian-5.6 {a case without its margin fails} -body {
+    tian::worst {dm_code0 0.95 cm_code0}
+} -returnCodes error -match glob -result {missing value*}
+
 file delete -force $work
 cleanupTests
