@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 SLOT_NS := 14
 
-.PHONY: all pins sim test test-measure signoff
+.PHONY: all pins sim test test-measure signoff crossings
 
 all: pins
 
@@ -62,3 +62,10 @@ signoff: pins
 test: test-measure signoff
 	@echo "signoff/pending:"
 	@cat signoff/pending
+
+# ---------------------------------------------------------------------------
+# Crossed corners, run by hand and recorded in runs/crossings.md
+# ---------------------------------------------------------------------------
+
+crossings: pins
+	tclsh benches/crossings.tcl
