@@ -9,7 +9,7 @@ SLOT_NS := 14
 SETTLING_SLOT_NS := 40
 SETTLING_ORDER   := 0 9 1 10 2 11 3 12 4 13 5 14 6 15 7 8 0
 
-.PHONY: all pins sim test test-measure signoff
+.PHONY: all pins sim test test-measure signoff crossings
 
 all: pins
 
@@ -69,3 +69,10 @@ signoff: pins
 test: test-measure signoff
 	@echo "signoff/pending:"
 	@cat signoff/pending
+
+# ---------------------------------------------------------------------------
+# Crossed corners, run by hand and recorded in runs/crossings.md
+# ---------------------------------------------------------------------------
+
+crossings: pins
+	tclsh benches/crossings.tcl
