@@ -12,7 +12,7 @@ VDD   VDD   0     {vdd}
 
 * bias, with next-stage diodes on the unused references
 XBIAS VDD   0     IB_LNA  IB_VM  IB_OUT  VCM_VM  VCM_OUT  hoyvec_bias
-XDVM  IB_VM   IB_VM   0  0  sky130_fd_pr__nfet_01v8  w=7    l=0.5  nf=5  ad=1.218 as=1.218 pd=10.14 ps=10.14
+XDVM  IB_VM   IB_VM   0  0  sky130_fd_pr__nfet_01v8  w=28   l=0.5  nf=20 ad=4.06  as=4.466 pd=33.8  ps=37.18
 XDOUT IB_OUT  IB_OUT  0  0  sky130_fd_pr__nfet_01v8  w=2.7  l=0.3  nf=1  ad=0.783 as=0.783 pd=6.58  ps=6.58
 
 * ---------------------------------------------------------------------------
