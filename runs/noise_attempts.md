@@ -1,0 +1,45 @@
+# Noise figure attempts
+
+The noise figure row holds at most 8 dB at every corner. The first cut gave 8.31 dB at tt and 8.99 dB at ff, and 10.24 dB at the slow and hot crossing (ss, 1.71 V, 85 C, res and cap high). The target for this work was 7.5 dB at ff, to leave the row some margin, with the power at tt kept under 45 mW and IP1dB at ss at least 2 dB inside its -24 dBm limit. Every figure here is from the schematic netlists, made with `signoff sim signoff/hoyvec.toml BENCH --corner ... --samples 0` on the commit named with each attempt. The slow and hot crossing ran from a scratch copy of the limits file with that corner added.
+
+## 1. Budget before the change
+
+The stage gains below are from an ac run at 2.44 GHz in state 0 at max gain, each referred to the stage's own input (the LNA to half the EMF). F - 1 is the noise bench's excess noise factor of each block, referred to the EMF, in state 1. The first cut is commit 550f8b4.
+
+| Corner | LNA (dB) | Filter (dB) | VM (dB) | Output (dB) | F - 1 LNA | F - 1 filter | F - 1 VM | F - 1 output | NF, worst state (dB) |
+|---|---|---|---|---|---|---|---|---|---|
+| ff | 14.20 | -7.13 | 4.16 | 2.55 | 1.49 | 1.25 | 2.26 | 1.68 | 8.99 |
+| slow and hot | 13.83 | -6.89 | 3.23 | 1.86 | 1.64 | 1.37 | 3.55 | 2.73 | 10.24 |
+
+The largest device terms at ff in state 1 were the output pair (0.61 each), the LNA nmos (0.43 each), the second-stage filter resistors on the Q path (0.38 each) and the output loads (0.18 each). The output stage gave only 2.6 dB at ff, so its pair referred almost as much as the whole VM core. The LNA was found to be close to its gain-bandwidth limit at 2.44 GHz: in block runs of the LNA and filter at tt, 20% more current, 50% wider nmos or pmos, or a 35% larger feedback resistor each moved the gain at the VGA gates by 0.2 to 0.5 dB.
+
+## 2. Attempt 1
+
+Commit d495da7 (with the settling changes of f6cbcee, which moved the noise figure by 0.01 dB or less).
+
+- Output stage at 5.8 mA instead of 2.9 mA, pair 84 um instead of 28 um, cascode 56 um, loads 209 ohm.
+- LNA pmos 300 um instead of 200 um at the same current, feedback resistor about 485 ohm instead of 370 ohm.
+- Second filter stage at 380 ohm and 170 fF instead of 320 ohm and 200 fF, with its pole kept at 2.48 GHz.
+
+Trials that were run and not kept, each against the state before it, at ff: VGA pair 8 um instead of 5 um (no change, because the larger gate load cost as much signal as the gm gained); LNA nmos at L = 0.15 um (8.89 dB); first filter stage at 420 ohm (+0.13 dB) and at 280 ohm (-0.02 dB); second stage at 240 ohm (+0.2 dB) and 520 ohm (no change); LNA at 7 mA a side (-0.15 dB, but 45.7 mW at tt); LNA nmos 300 um (-0.08 dB, and S11 -6.0 dB at ss).
+
+| Corner | LNA (dB) | Filter (dB) | VM (dB) | Output (dB) | F - 1 LNA | F - 1 filter | F - 1 VM | F - 1 output | NF, worst state (dB) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 15.09 | -6.85 | 3.85 | 8.05 | 1.12 | 0.91 | 1.69 | 0.51 | 7.18 |
+| ss | 14.67 | -6.69 | 3.72 | 8.39 | 0.88 | 0.75 | 1.50 | 0.43 | 6.65 |
+| ff | 15.13 | -6.96 | 3.97 | 6.83 | 1.34 | 1.04 | 1.72 | 0.60 | 7.66 |
+| slow and hot | 14.45 | -6.73 | 2.83 | 7.16 | 1.49 | 1.22 | 2.91 | 1.02 | 8.89 |
+
+The largest device terms at ff in state 0 are now the VGA input pairs (0.52 each, summed over the 15 units), the second-stage filter resistors on the I path (0.49 each), the LNA nmos (0.39 each), the output pair (0.25 each), the LNA pmos (0.15 each) and the feedback resistors (0.13 each).
+
+Figures it moved, tt, ss and ff:
+
+| Figure | Before | After |
+|---|---|---|
+| Noise figure (dB) | 8.31, 7.64, 8.99 | 7.18, 6.65, 7.66 |
+| Maximum gain (dB) | 14.64, 14.72, 13.54 | 19.89, 19.89, 18.69 |
+| IP1dB (dBm) | -17.37, -20.31, -15.04 (tt, ss, ff) | -18.28, -20.85 (tt, ss) |
+| S11 (dB) | -10.20, -8.41, -11.71 | -7.33, -6.13, -8.52 |
+| Supply power at tt (mW) | 37.4 | 43.5 |
+
+The row is met at every locked corner, with 0.34 dB of margin at ff. The 7.5 dB target at ff is missed by 0.16 dB, and the slow and hot crossing stays at 8.89 dB, over the limit that binds the locked corners only. S11, a stretch row, lost about 2.5 dB to the larger feedback resistor and pmos. The 1.5 mW left at tt would buy about 0.1 dB more, and a second attempt was not made.
