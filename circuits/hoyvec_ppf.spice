@@ -40,7 +40,7 @@ XC13  B270  AN    sky130_fd_pr__cap_mim_m3_1  w=10.02  l=10.02
 * Stage 2, pole at 2.48 GHz
 * ---------------------------------------------------------------------------
 
-* 380 ohm, above stage 1, so the filter loads the LNA less and passes
+* 377 ohm, above stage 1, so the filter loads the LNA less and passes
 * 0.3 dB more to the VGA gates
 XR20  B0    IP    VSS  sky130_fd_pr__res_high_po  w=2.85  l=2.05
 XR21  B90   QP    VSS  sky130_fd_pr__res_high_po  w=2.85  l=2.05

@@ -62,11 +62,11 @@ nodes or held a block alone. Those runs are not recorded.
    every corner.
 
 3.2 Second-stage pole moved out of band
-   A trial raised the second stage to 380 ohm for less loading of the LNA
+   A trial raised the second stage to 377 ohm for less loading of the LNA
    and kept the 153 fF of the trial before it, which put the pole at
    2.76 GHz, outside the 2.40-2.48 GHz span that the filter's poles must
    cover. The MIMs were set to 170 fF, which puts it back at 2.48 GHz. The
-   380 ohm stage passes 0.3 dB more to the VGA gates than the 320 ohm one.
+   377 ohm stage passes 0.3 dB more to the VGA gates than the 320 ohm one.
 
 4. Vector modulator
 -------------------

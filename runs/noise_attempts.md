@@ -19,7 +19,7 @@ Commit d495da7 (with the settling changes of f6cbcee, which moved the noise figu
 
 - Output stage at 5.8 mA instead of 2.9 mA, pair 84 um instead of 28 um, cascode 56 um, loads 209 ohm.
 - LNA pmos 300 um instead of 200 um at the same current, feedback resistor about 485 ohm instead of 370 ohm.
-- Second filter stage at 380 ohm and 170 fF instead of 320 ohm and 200 fF, with its pole kept at 2.48 GHz.
+- Second filter stage at 377 ohm and 170 fF instead of 320 ohm and 200 fF, with its pole kept at 2.48 GHz.
 
 Trials that were run and not kept, each against the state before it, at ff: VGA pair 8 um instead of 5 um (no change, because the larger gate load cost as much signal as the gm gained); LNA nmos at L = 0.15 um (8.89 dB); first filter stage at 420 ohm (+0.13 dB) and at 280 ohm (-0.02 dB); second stage at 240 ohm (+0.2 dB) and 520 ohm (no change); LNA at 7 mA a side (-0.15 dB, but 45.7 mW at tt); LNA nmos 300 um (-0.08 dB, and S11 -6.0 dB at ss).
 
