@@ -1,0 +1,540 @@
+# ---------------------------------------------------------------------------
+# hoyvec_vm.tcl    vm core drawn on the kit's device generators
+# ---------------------------------------------------------------------------
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set out  [file join $root build layout]
+file mkdir $out
+cd $out
+file delete {*}[glob -nocomplain *.mag *.gds *.ext]
+
+# ---------------------------------------------------------------------------
+# Sizes from the schematics
+# ---------------------------------------------------------------------------
+
+proc read_devices {path} {
+    set devices {}
+    set file [open $path]
+    foreach line [split [read $file] \n] {
+        if {![regexp {^X(\S+)\s} $line -> name]} continue
+        set params {}
+        foreach {match key value} [regexp -all -inline {(\w+)=([0-9.eE+-]+)} $line] {
+            dict set params $key $value
+        }
+        dict set devices $name $params
+    }
+    close $file
+    return $devices
+}
+
+set slice_devices [read_devices [file join $root circuits hoyvec_slice.spice]]
+set core_devices  [read_devices [file join $root circuits hoyvec_vm.spice]]
+
+# finger width, length and finger count of a schematic MOS
+proc mos_size {devices name} {
+    set params [dict get $devices $name]
+    set nf [dict get $params nf]
+    return [list [expr {double([dict get $params w]) / $nf}] [dict get $params l] $nf]
+}
+
+lassign [mos_size $slice_devices TAIL] tail_w tail_l tail_nf
+lassign [mos_size $slice_devices SW]   switch_w switch_l switch_nf
+lassign [mos_size $slice_devices PP]   pair_w pair_l pair_nf
+lassign [mos_size $slice_devices Q1]   quad_w quad_l quad_nf
+lassign [mos_size $core_devices DIODE] diode_w diode_l diode_nf
+
+set load_params [dict get $core_devices RP1]
+set load_w [dict get $load_params w]
+set load_l [dict get $load_params l]
+
+# ---------------------------------------------------------------------------
+# Floor plan
+# ---------------------------------------------------------------------------
+
+# Units on the array: {row column I/Q bit}. Row 1 is row 0 turned about the
+# centre of the array, so each pair of units shares the array's centroid.
+set columns 15
+set units {{0 7 I 0} {1 7 Q 0}}
+set order [list 6 8 5 9 4 10 3 11 2 12 1 13 0 14]
+set bits  [list 3 2 3 1 3 2 3]
+foreach column $order index [lsearch -all $order *] {
+    set type [expr {$index % 2 ? "Q" : "I"}]
+    set bit  [lindex $bits [expr {$index / 2}]]
+    lappend units [list 0 $column $type $bit]
+    lappend units [list 1 [expr {$columns - 1 - $column}] $type $bit]
+}
+
+# quad pitch sets the slice tracks
+set quad_span  [expr {2 * 0.48 + 0.29}]
+set quad_pitch [expr {max(2.1, $quad_span + 0.85)}]
+set track_vss  [expr {1.5 * $quad_pitch + 0.7}]
+set pitch      [expr {2 * $track_vss + 0.7}]
+
+set tail_per_row [expr {int(($pitch - 1.3) / ($tail_l + 0.29))}]
+set tail_rows    [expr {int(ceil(double($tail_nf) / $tail_per_row))}]
+
+set gap        0.35
+set bus_pitch  0.8
+set bus_width  0.4
+set sum_width  0.6
+set sum_gap    2.0
+set sum_space  3.0
+set riser      0.34
+
+# ---------------------------------------------------------------------------
+# Drawing primitives
+# ---------------------------------------------------------------------------
+
+# Every shape is drawn in a frame {x0 y0 sy}: x adds x0, y maps to y0 + sy y.
+set frame {0 0 1}
+
+proc um {value} {
+    return [format %.3fum [expr {round($value * 200.0) / 200.0}]]
+}
+
+proc world {x y} {
+    lassign $::frame x0 y0 sy
+    return [list [expr {$x0 + $x}] [expr {$y0 + $sy * $y}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    lassign [world $x1 $y1] ax1 ay1
+    lassign [world $x2 $y2] ax2 ay2
+    box values [um [expr {min($ax1, $ax2)}]] [um [expr {min($ay1, $ay2)}]] \
+               [um [expr {max($ax1, $ax2)}]] [um [expr {max($ay1, $ay2)}]]
+    paint $layer
+}
+
+proc square {layer x y width height} {
+    rect $layer [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] \
+                [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
+}
+
+# m1 to m2 via; "v" for a vertical m1 stripe, "h" for a horizontal m1 bar
+proc via1 {x y direction} {
+    if {$direction eq "v"} {
+        square m1 $x $y 0.26 0.32
+    } else {
+        square m1 $x $y 0.32 0.26
+    }
+    square m2 $x $y 0.32 0.26
+    square via1 $x $y 0.26 0.26
+}
+
+proc via2 {x y} {
+    square m2 $x $y 0.38 0.28
+    square m3 $x $y $::riser 0.34
+    square via2 $x $y 0.28 0.28
+}
+
+proc via3 {x y} {
+    square via3 $x $y 0.32 0.32
+}
+
+# net landings {net x y kind}, joined later by m3 risers
+set landings {}
+proc land {net x y kind} {
+    lassign [world $x $y] ax ay
+    lappend ::landings [list $net $ax $ay $kind]
+}
+
+# ---------------------------------------------------------------------------
+# Devices
+# ---------------------------------------------------------------------------
+
+proc place {instance generator x y args} {
+    lassign [world $x $y] ax ay
+    box values [um $ax] [um $ay] [um $ax] [um $ay]
+    magic::gencell sky130::$generator $instance {*}$args
+    select cell $instance
+    lassign [box values] x1 y1 x2 y2
+    set dx [expr {$ax - [magic::i2u [expr {($x1 + $x2) / 2.0}]]}]
+    set dy [expr {$ay - [magic::i2u [expr {($y1 + $y2) / 2.0}]]}]
+    if {$dx != 0} {move [expr {$dx > 0 ? "e" : "w"}] [um [expr {abs($dx)}]]}
+    if {$dy != 0} {move [expr {$dy > 0 ? "n" : "s"}] [um [expr {abs($dy)}]]}
+    select clear
+    return [list [magic::i2u [expr {$x2 - $x1}]] [magic::i2u [expr {$y2 - $y1}]]]
+}
+
+# One nfet at (x, y) with its stripes strapped in m2. Even and odd are
+# {net x} for the even and odd stripes, the strap running to x. Gate is
+# {net x side}: the gate row on that side (1 up, -1 down) is tied in poly
+# and m1 and landed at x, or left for the caller when net is empty.
+proc nfet {instance x y w l nf even odd gate} {
+    set size  [place $instance sky130_fd_pr__nfet_01v8 $x $y w $w l $l nf $nf guard 0]
+    set pitch [expr {([lindex $size 0] - 0.29) / $nf}]
+    set half  [expr {$w / 2.0}]
+    set offset [expr {$half - 0.2}]
+
+    # stripes
+    foreach parity {0 1} spec [list $even $odd] ystrap [list [expr {$y - $offset}] [expr {$y + $offset}]] {
+        lassign $spec net xland
+        set xs {}
+        for {set k $parity} {$k <= $nf} {incr k 2} {
+            lappend xs [expr {$x + ($k - $nf / 2.0) * $pitch}]
+        }
+        foreach xstripe $xs {
+            via1 $xstripe $ystrap v
+        }
+        set low  [expr {min([tcl::mathfunc::min {*}$xs], $xland) - 0.16}]
+        set high [expr {max([tcl::mathfunc::max {*}$xs], $xland) + 0.16}]
+        rect m2 $low [expr {$ystrap - 0.16}] $high [expr {$ystrap + 0.16}]
+        land $net $xland $ystrap via2
+    }
+
+    # gate row
+    lassign $gate net xland side
+    set ygate [expr {$y + $side * ($half + 0.275)}]
+    set first [expr {$x + (0.5 - $nf / 2.0) * $pitch}]
+    set last  [expr {$x + ($nf / 2.0 - 0.5) * $pitch}]
+    set head  [expr {max($l, 0.33) / 2.0}]
+    rect poly [expr {$first - $head}] [expr {$ygate - 0.165}] [expr {$last + $head}] [expr {$ygate + 0.165}]
+    set low  [expr {$first - 0.145}]
+    set high [expr {$last + 0.145}]
+    if {$net ne ""} {
+        set low  [expr {min($low, $xland - 0.16)}]
+        set high [expr {max($high, $xland + 0.16)}]
+    }
+    rect m1 $low [expr {$ygate - 0.115}] $high [expr {$ygate + 0.115}]
+    set yfree [expr {$y - $side * ($half + 0.275)}]
+    rect m1 [expr {$first - 0.145}] [expr {$yfree - 0.115}] [expr {$last + 0.145}] [expr {$yfree + 0.115}]
+    if {$net ne ""} {
+        via1 $xland $ygate h
+        land $net $xland $ygate via2
+    }
+    return $ygate
+}
+
+# p-tap strip across the slice, landed on both ground tracks
+proc ptap {y x1 x2 xs} {
+    rect psd $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
+    rect li  $x1 [expr {$y - 0.17}] $x2 [expr {$y + 0.17}]
+    rect psc [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
+    foreach x $xs {
+        rect li [expr {$x - 0.2}] [expr {$y - 0.17}] [expr {$x + 0.2}] [expr {$y + 0.17}]
+        square m1 $x $y 0.32 0.26
+        square mcon $x $y 0.17 0.17
+        via1 $x $y h
+        land VSS $x $y via2
+    }
+}
+
+# ---------------------------------------------------------------------------
+# Slice
+# ---------------------------------------------------------------------------
+
+proc device_half {w} {
+    return [expr {$w / 2.0 + 0.475}]
+}
+
+# local heights of the slice, from the ground strip up to the quads
+set y 0.0
+set strip_y [list [expr {$y + 0.3}]]
+set y [expr {$y + 0.6 + 0.3}]
+set tail_y {}
+for {set row 0} {$row < $tail_rows} {incr row} {
+    set h [device_half $tail_w]
+    lappend tail_y [expr {$y + $h}]
+    set y [expr {$y + 2 * $h + $gap}]
+}
+lappend strip_y [expr {$y + 0.3}]
+set y [expr {$y + 0.9}]
+set lower_bus_top $y
+set h [device_half $switch_w]
+set switch_y [expr {$y + $h}]
+set y [expr {$y + 2 * $h + $gap}]
+set h [device_half $pair_w]
+set pair_y [expr {$y + $h}]
+set y [expr {$y + 2 * $h + $gap}]
+lappend strip_y [expr {$y + 0.3}]
+set y [expr {$y + 0.9}]
+set h [device_half $quad_w]
+set quad_y [expr {$y + $h}]
+set row_top [expr {$y + 2 * $h}]
+
+# unit of the vector modulator; type I or Q, or "" for a dummy
+proc slice {name type bit} {
+    global tail_w tail_l tail_nf tail_rows tail_per_row tail_y
+    global switch_w switch_l switch_nf switch_y
+    global pair_w pair_l pair_nf pair_y
+    global quad_w quad_l quad_nf quad_y quad_pitch track_vss strip_y pitch
+
+    set q $quad_pitch
+    if {$type eq "I"} {
+        set nets [dict create INP IP INN IN SGN I_SGN SGN_B I_SGN_B BIT I_B$bit]
+    } else {
+        set nets [dict create INP QP INN QN SGN Q_SGN SGN_B Q_SGN_B BIT Q_B$bit]
+    }
+    dict set nets NBIAS IB_VM
+    dict set nets SUMP SUMP
+    dict set nets SUMN SUMN
+    foreach inner {TAIL SOURCE DRAINP DRAINN} {
+        dict set nets $inner ${name}_$inner
+    }
+
+    # x of every landing; a dummy lands everything on the left ground track
+    set tracks [dict create VSS -$track_vss NBIAS [expr {1.5 * $q}] BIT [expr {-1.5 * $q}] \
+        TAIL 0.35 SOURCE -0.35 INP [expr {-0.5 * $q}] INN [expr {0.5 * $q}] \
+        DRAINP [expr {-$q}] DRAINN $q SGN [expr {-$q}] SGN_B 0.0 \
+        Q1 [expr {-1.5 * $q}] Q3 [expr {-0.5 * $q}] Q2 [expr {0.5 * $q}] Q4 [expr {1.5 * $q}]]
+    if {$type eq ""} {
+        foreach key [dict keys $tracks] {
+            dict set tracks $key -$track_vss
+        }
+        foreach key [dict keys $nets] {
+            dict set nets $key VSS
+        }
+    }
+    proc pin {key} {
+        upvar nets nets tracks tracks
+        return [list [dict get $nets $key] [dict get $tracks $key]]
+    }
+    proc pin_at {key x} {
+        upvar nets nets
+        return [list [dict get $nets $key] $x]
+    }
+
+    foreach y $strip_y {
+        ptap $y [expr {-$pitch / 2.0}] [expr {$pitch / 2.0}] [list -$track_vss $track_vss]
+    }
+
+    # tail rows
+    set left $tail_nf
+    for {set row 0} {$row < $tail_rows} {incr row} {
+        set fingers [expr {int(ceil(double($left) / ($tail_rows - $row)))}]
+        set left [expr {$left - $fingers}]
+        nfet ${name}_tail$row 0 [lindex $tail_y $row] $tail_w $tail_l $fingers \
+            [list VSS [dict get $tracks VSS]] [pin TAIL] [concat [pin NBIAS] 1]
+    }
+
+    # bit switch, input pair
+    nfet ${name}_switch 0 $switch_y $switch_w $switch_l $switch_nf \
+        [pin TAIL] [pin SOURCE] [concat [pin BIT] 1]
+    nfet ${name}_pairp -$q $pair_y $pair_w $pair_l $pair_nf \
+        [pin SOURCE] [pin_at DRAINP [expr {$type eq "" ? -$track_vss : -$q}]] [concat [pin INP] 1]
+    nfet ${name}_pairn $q $pair_y $pair_w $pair_l $pair_nf \
+        [pin SOURCE] [pin_at DRAINN [expr {$type eq "" ? -$track_vss : $q}]] [concat [pin INN] 1]
+
+    # sign quad, drains on the summing risers
+    set top    [nfet ${name}_quad1 [expr {-1.5 * $q}] $quad_y $quad_w $quad_l $quad_nf \
+        [pin DRAINP] [pin_at SUMP [dict get $tracks Q1]] {"" 0 1}]
+    set bottom [nfet ${name}_quad3 [expr {-0.5 * $q}] $quad_y $quad_w $quad_l $quad_nf \
+        [pin DRAINP] [pin_at SUMN [dict get $tracks Q3]] {"" 0 -1}]
+    nfet ${name}_quad2 [expr {0.5 * $q}] $quad_y $quad_w $quad_l $quad_nf \
+        [pin DRAINN] [pin_at SUMN [dict get $tracks Q2]] {"" 0 1}
+    nfet ${name}_quad4 [expr {1.5 * $q}] $quad_y $quad_w $quad_l $quad_nf \
+        [pin DRAINN] [pin_at SUMP [dict get $tracks Q4]] {"" 0 -1}
+
+    # sign gates meet in m2 above and below the quads
+    foreach ygate [list $top $bottom] pads [list [list -1.5 0.5] [list -0.5 1.5]] key {SGN SGN_B} {
+        set xs {}
+        foreach p $pads {
+            set x [expr {$p * $q}]
+            via1 $x $ygate h
+            lappend xs $x
+        }
+        lappend xs [dict get $tracks $key]
+        rect m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.19}] [expr {$ygate - 0.14}] \
+                [expr {[tcl::mathfunc::max {*}$xs] + 0.19}] [expr {$ygate + 0.14}]
+        land [dict get $nets $key] [dict get $tracks $key] $ygate via2
+    }
+}
+
+# ---------------------------------------------------------------------------
+# Buses
+# ---------------------------------------------------------------------------
+
+# bus rows in row-0 local height; row 1 mirrors them about the channel axis
+set lower_buses [list VSS IB_VM I_B0 I_B1 I_B2 I_B3 Q_B0 Q_B1 Q_B2 Q_B3]
+set input_buses [list IP IN QP QN]
+set sign_buses  [list I_SGN I_SGN_B Q_SGN Q_SGN_B]
+
+set bus_y [dict create]
+foreach net $lower_buses index [lsearch -all $lower_buses *] {
+    dict set bus_y $net [expr {0.8 + $bus_pitch * $index}]
+}
+foreach net $input_buses index [lsearch -all $input_buses *] {
+    dict set bus_y $net [expr {$lower_bus_top + 0.5 + $bus_pitch * $index}]
+}
+foreach net $sign_buses index [lsearch -all $sign_buses *] {
+    dict set bus_y $net [expr {$row_top + 0.5 + $bus_pitch * $index}]
+}
+# summing buses kept well apart, because their coupling counts twice
+set sum_offset [expr {($sum_width + $sum_space) / 2.0}]
+set axis [expr {$row_top + 0.5 + $bus_pitch * 3 + $bus_width / 2 + $sum_gap + $sum_width / 2 + $sum_offset}]
+set sum_y [dict create SUMP [expr {$axis - $sum_offset}] SUMN [expr {$axis + $sum_offset}]]
+set row_nets [concat $lower_buses $input_buses $sign_buses]
+
+proc row_frame {row x} {
+    if {$row == 0} {
+        return [list $x 0.0 1]
+    }
+    return [list $x [expr {2 * $::axis}] -1]
+}
+
+# absolute height of a bus in a row
+proc bus_at {row net} {
+    if {[dict exists $::sum_y $net]} {
+        return [dict get $::sum_y $net]
+    }
+    set y [dict get $::bus_y $net]
+    return [expr {$row == 0 ? $y : 2 * $::axis - $y}]
+}
+
+# ---------------------------------------------------------------------------
+# Array
+# ---------------------------------------------------------------------------
+
+load hoyvec_vm
+snap internal
+
+proc column_x {column} {
+    return [expr {($column + 1) * $::pitch}]
+}
+
+foreach unit $units {
+    lassign $unit row column type bit
+    set frame [row_frame $row [column_x $column]]
+    slice [string tolower $type]${bit}_r${row}c$column $type $bit
+}
+foreach row {0 1} {
+    foreach column [list -1 $columns] {
+        set frame [row_frame $row [column_x $column]]
+        slice dummy_r${row}c$column "" 0
+    }
+}
+set frame {0 0 1}
+
+# slice landings on the bus nets get a via3 at the bus of their row
+set array_left  [expr {[column_x -1] - $pitch / 2.0}]
+set array_right [expr {[column_x $columns] + $pitch / 2.0}]
+set bus_landings {}
+foreach landing $landings {
+    lassign $landing net x y
+    if {[lsearch -exact [concat $row_nets SUMP SUMN] $net] < 0} continue
+    set row [expr {$y < $axis ? 0 : 1}]
+    lappend bus_landings [list $net $x [bus_at $row $net] via3 $row]
+}
+set landings [concat $landings $bus_landings]
+
+# ---------------------------------------------------------------------------
+# Joins, diode and load
+# ---------------------------------------------------------------------------
+
+# each row bus meets its twin on an m3 join left of the array
+set join_x [dict create]
+foreach net $row_nets index [lsearch -all $row_nets *] {
+    set x [expr {$array_left - 0.8 - $bus_pitch * $index}]
+    dict set join_x $net $x
+    foreach row {0 1} {
+        lappend landings [list $net $x [bus_at $row $net] via3]
+        set y [bus_at $row $net]
+        rect m4 [expr {$x - 0.2}] [expr {$y - $bus_width / 2}] $array_right [expr {$y + $bus_width / 2}]
+    }
+}
+set joins_left [expr {$array_left - 0.8 - $bus_pitch * [llength $row_nets]}]
+
+# unit-current diode under the joins
+set diode_x [expr {([dict get $join_x VSS] + [dict get $join_x IB_VM]) / 2.0}]
+set diode_y [expr {-0.9 - [device_half $diode_w]}]
+nfet diode $diode_x $diode_y $diode_w $diode_l $diode_nf \
+    [list VSS [dict get $join_x VSS]] [list IB_VM [dict get $join_x IB_VM]] [list IB_VM [dict get $join_x IB_VM] 1]
+ptap [expr {$diode_y - [device_half $diode_w] - 0.6}] \
+    [expr {$joins_left - 0.2}] [expr {$array_left - 0.4}] [list [dict get $join_x VSS]]
+
+# summing load, legs in the order P N N P
+set load_pitch [expr {$load_w + 1.8}]
+set load_x0 [expr {$array_right + 1.5 + $load_w / 2.0}]
+set head_y [expr {$load_l / 2.0 + 1.0}]
+set load_y [expr {$axis + $head_y}]
+set legs {RP1 SUMP RN1 SUMN RN2 SUMN RP2 SUMP}
+set load_generator [format sky130_fd_pr__res_high_po_%s [string map {. p} [format %.2f $load_w]]]
+set index 0
+foreach {leg net} $legs {
+    set x [expr {$load_x0 + $index * $load_pitch}]
+    lassign [place [string tolower $leg] $load_generator $x $load_y w $load_w l $load_l guard 0] width height
+    set half [expr {$load_w / 2.0 - 0.2}]
+    rect m2 [expr {$x - $half}] [expr {$axis - 0.2}] [expr {$x + $half}] [expr {$axis + 0.2}]
+    rect m3 [expr {$x - $half}] [expr {$axis - 0.2}] [expr {$x + $half}] [expr {$axis + 0.2}]
+    rect via1 [expr {$x - $half + 0.03}] [expr {$axis - 0.13}] [expr {$x + $half - 0.03}] [expr {$axis + 0.13}]
+    rect via2 [expr {$x - $half + 0.05}] [expr {$axis - 0.14}] [expr {$x + $half - 0.05}] [expr {$axis + 0.14}]
+    set y [dict get $sum_y $net]
+    rect m3 [expr {$x - 0.5}] $axis [expr {$x + 0.5}] [expr {$y + ($y > $axis ? 0.3 : -0.3)}]
+    rect via3 [expr {$x - 0.4}] [expr {$y - 0.16}] [expr {$x + 0.4}] [expr {$y + 0.16}]
+    set load_top [expr {$load_y + $height / 2.0}]
+    incr index
+}
+set load_right [expr {$load_x0 + ($index - 1) * $load_pitch + $load_w / 2.0}]
+foreach net {SUMP SUMN} {
+    set y [dict get $sum_y $net]
+    rect m4 [expr {$array_left + 0.2}] [expr {$y - $sum_width / 2}] $load_right [expr {$y + $sum_width / 2}]
+}
+
+# supply bar across the heads of the legs
+set vdd_y [expr {$load_y + $head_y}]
+rect m1 [expr {$load_x0 - $load_w / 2.0 + 0.02}] [expr {$vdd_y - 1.0}] [expr {$load_right - 0.02}] [expr {$vdd_y + 1.0}]
+
+# ---------------------------------------------------------------------------
+# Risers
+# ---------------------------------------------------------------------------
+
+# one m3 riser per net and x, from its lowest to its highest landing
+set groups [dict create]
+foreach landing $landings {
+    lassign $landing net x y kind side
+    if {$side eq ""} {
+        set side [expr {$x < $array_left ? "join" : $y < $axis ? 0 : 1}]
+    }
+    dict lappend groups [list $net [format %.3f $x] $side] [list $y $kind]
+}
+set spans {}
+dict for {key points} $groups {
+    lassign $key net x
+    set ys [lmap point $points {lindex $point 0}]
+    set low  [expr {[tcl::mathfunc::min {*}$ys] - 0.2}]
+    set high [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
+    foreach span $spans {
+        lassign $span other ox olow ohigh
+        if {$other ne $net && abs($ox - $x) < $riser + 0.3 && $low < $ohigh + 0.3 && $olow < $high + 0.3} {
+            error "riser $net at x $x ($low to $high) meets $other ($olow to $ohigh)"
+        }
+    }
+    lappend spans [list $net $x $low $high]
+    rect m3 [expr {$x - $riser / 2}] $low [expr {$x + $riser / 2}] $high
+    foreach point $points {
+        lassign $point y kind
+        if {$kind eq "via2"} {
+            via2 $x $y
+        } else {
+            via3 $x $y
+        }
+    }
+}
+
+# ---------------------------------------------------------------------------
+# Ports
+# ---------------------------------------------------------------------------
+
+proc port_label {net layer x y} {
+    box values [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
+    label $net c $layer
+}
+
+foreach net $row_nets {
+    port_label $net metal3 [dict get $join_x $net] [bus_at 0 $net]
+}
+foreach net {SUMP SUMN} {
+    port_label $net metal4 [expr {$array_left + 1.0}] [dict get $sum_y $net]
+}
+port_label VDD metal1 [expr {$load_x0}] $vdd_y
+
+# ---------------------------------------------------------------------------
+# Output
+# ---------------------------------------------------------------------------
+
+select top cell
+lassign [box values] x1 y1 x2 y2
+puts [format "hoyvec_vm: %.2f x %.2f um" [magic::i2u [expr {$x2 - $x1}]] [magic::i2u [expr {$y2 - $y1}]]]
+writeall force
+gds write hoyvec_vm.gds
+quit -noprompt
