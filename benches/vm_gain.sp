@@ -87,7 +87,7 @@ XCQ_SGN_B  Q_SGN_B  0  sky130_fd_pr__cap_mim_m3_1  w=31.6  l=31.6
 save v(ip) v(in) v(sump) v(sumn)
 ac lin 1 2.44e9 2.44e9
 let vm_gain_db = db((v(sump) - v(sumn)) / (v(ip) - v(in)))
-echo "vm_gain_db = $&vm_gain_db[0]"
+echo "vm_gain_db = $&vm_gain_db"
 .endc
 
 .end

@@ -239,7 +239,6 @@ for {set row 0} {$row < $tail_rows} {incr row} {
 }
 lappend strip_y [expr {$y + 0.3}]
 set y [expr {$y + 0.9}]
-set lower_bus_top $y
 set h [device_half $switch_w]
 set switch_y [expr {$y + $h}]
 set y [expr {$y + 2 * $h + $gap}]
@@ -353,8 +352,17 @@ set bus_y [dict create]
 foreach net $lower_buses index [lsearch -all $lower_buses *] {
     dict set bus_y $net [expr {0.8 + $bus_pitch * $index}]
 }
-foreach net $input_buses index [lsearch -all $input_buses *] {
-    dict set bus_y $net [expr {$lower_bus_top + 0.5 + $bus_pitch * $index}]
+# Input buses spread over the height left below the pair gates, because
+# their coupling loads the filter outputs. The I and Q pairs sit further
+# apart than the two sides of a pair.
+set input_top  [expr {$pair_y + $pair_w / 2.0 + 0.275 - 1.0}]
+set input_low  [expr {[dict get $bus_y Q_B3] + 2.5}]
+set input_step [expr {min(2.4, ($input_top - $input_low) / 3.25)}]
+if {$input_step < 1.0} {
+    error "no room for the input buses"
+}
+foreach net $input_buses offset {3.25 2.25 1.0 0.0} {
+    dict set bus_y $net [expr {$input_top - $input_step * $offset}]
 }
 foreach net $sign_buses index [lsearch -all $sign_buses *] {
     dict set bus_y $net [expr {$row_top + 0.5 + $bus_pitch * $index}]
@@ -421,18 +429,30 @@ set landings [concat $landings $bus_landings]
 # Joins, diode and load
 # ---------------------------------------------------------------------------
 
-# each row bus meets its twin on an m3 join left of the array
+# Each row bus meets its twin on an m3 join. Control joins sit left of the
+# array, input joins right of it and wider apart, away from the control nets.
+set control_nets [concat $lower_buses $sign_buses]
 set join_x [dict create]
-foreach net $row_nets index [lsearch -all $row_nets *] {
-    set x [expr {$array_left - 0.8 - $bus_pitch * $index}]
-    dict set join_x $net $x
+foreach net $control_nets index [lsearch -all $control_nets *] {
+    dict set join_x $net [expr {$array_left - 0.8 - $bus_pitch * $index}]
+}
+foreach net $input_buses index [lsearch -all $input_buses *] {
+    dict set join_x $net [expr {$array_right + 1.0 + 2.0 * $index}]
+}
+set joins_left  [expr {$array_left - 0.8 - $bus_pitch * [llength $control_nets]}]
+set joins_right [expr {$array_right + 1.0 + 2.0 * [llength $input_buses]}]
+foreach net $row_nets {
+    set x [dict get $join_x $net]
     foreach row {0 1} {
-        lappend landings [list $net $x [bus_at $row $net] via3]
         set y [bus_at $row $net]
-        rect m4 [expr {$x - 0.2}] [expr {$y - $bus_width / 2}] $array_right [expr {$y + $bus_width / 2}]
+        lappend landings [list $net $x $y via3]
+        if {$x < $array_left} {
+            rect m4 [expr {$x - 0.2}] [expr {$y - $bus_width / 2}] $array_right [expr {$y + $bus_width / 2}]
+        } else {
+            rect m4 $array_left [expr {$y - $bus_width / 2}] [expr {$x + 0.2}] [expr {$y + $bus_width / 2}]
+        }
     }
 }
-set joins_left [expr {$array_left - 0.8 - $bus_pitch * [llength $row_nets]}]
 
 # unit-current diode under the joins
 set diode_x [expr {([dict get $join_x VSS] + [dict get $join_x IB_VM]) / 2.0}]
@@ -444,7 +464,7 @@ ptap [expr {$diode_y - [device_half $diode_w] - 0.6}] \
 
 # summing load, legs in the order P N N P
 set load_pitch [expr {$load_w + 1.8}]
-set load_x0 [expr {$array_right + 1.5 + $load_w / 2.0}]
+set load_x0 [expr {$joins_right + 1.0 + $load_w / 2.0}]
 set head_y [expr {$load_l / 2.0 + 1.0}]
 set load_y [expr {$axis + $head_y}]
 set legs {RP1 SUMP RN1 SUMN RN2 SUMN RP2 SUMP}
@@ -483,7 +503,7 @@ set groups [dict create]
 foreach landing $landings {
     lassign $landing net x y kind side
     if {$side eq ""} {
-        set side [expr {$x < $array_left ? "join" : $y < $axis ? 0 : 1}]
+        set side [expr {$x < $array_left || $x > $array_right ? "join" : $y < $axis ? 0 : 1}]
     }
     dict lappend groups [list $net [format %.3f $x] $side] [list $y $kind]
 }
