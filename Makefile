@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 SLOT_NS := 14
 
-.PHONY: all pins sim test test-measure signoff
+.PHONY: all pins layout plots sim test test-measure signoff
 
 all: pins
 
@@ -21,6 +21,25 @@ benches/chain_pins.inc: benches/pins.tcl
 
 benches/compression_pins.inc: benches/pins.tcl
 	tclsh benches/pins.tcl $(SLOT_NS) 0 0 0 0 0 0 0 0 1 1 1 1 1 1 1 1 > $@
+
+# ---------------------------------------------------------------------------
+# Layout
+# ---------------------------------------------------------------------------
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT  := build/layout/hoyvec_vm.gds build/layout/hoyvec_vm.mag
+
+layout: $(LAYOUT)
+
+$(LAYOUT) &: layout/hoyvec_vm.tcl circuits/hoyvec_vm.spice circuits/hoyvec_slice.spice
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/hoyvec_vm.tcl
+	test -s build/layout/hoyvec_vm.gds
+
+# picture of the drawn core, not run in CI
+plots: doc/hoyvec_vm_layout.png
+
+doc/hoyvec_vm_layout.png: layout/plot.py build/layout/hoyvec_vm.gds
+	$(PYTHON_EXE) layout/plot.py build/layout/hoyvec_vm.gds $@
 
 # ---------------------------------------------------------------------------
 # Whole chain at typical
@@ -53,7 +72,7 @@ test-measure:
 	tclsh tests/all.tcl
 
 # signoff exits 0 on PASS and OPEN, 1 on FAIL, 2 on ERROR
-signoff: pins
+signoff: pins layout
 	@for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
 	    signoff run $$config || exit 1; \
