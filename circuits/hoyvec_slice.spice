@@ -25,10 +25,4 @@ XQ2    SUMN   SGN    DRAINN VSS  sky130_fd_pr__nfet_01v8  w=3     l=0.15  nf=2  
 XQ3    SUMN   SGN_B  DRAINP VSS  sky130_fd_pr__nfet_01v8  w=3     l=0.15  nf=2   ad=0.435  as=0.87   pd=3.58   ps=7.16
 XQ4    SUMP   SGN_B  DRAINN VSS  sky130_fd_pr__nfet_01v8  w=3     l=0.15  nf=2   ad=0.435  as=0.87   pd=3.58   ps=7.16
 
-* wire loads until drawn
-CWT    TAIL   VSS  1f
-CWS    SOURCE VSS  1f
-CWP    DRAINP VSS  1f
-CWN    DRAINN VSS  1f
-
 .ends hoyvec_slice

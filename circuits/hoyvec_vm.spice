@@ -61,27 +61,4 @@ XQ3_5    VSS  QP    QN    SUMP SUMN Q_SGN Q_SGN_B Q_B3 IB_VM  hoyvec_slice
 XQ3_6    VSS  QP    QN    SUMP SUMN Q_SGN Q_SGN_B Q_B3 IB_VM  hoyvec_slice
 XQ3_7    VSS  QP    QN    SUMP SUMN Q_SGN Q_SGN_B Q_B3 IB_VM  hoyvec_slice
 
-* ---------------------------------------------------------------------------
-* Wire loads until drawn
-* ---------------------------------------------------------------------------
-CWSUMP     SUMP     VSS  30f
-CWSUMN     SUMN     VSS  30f
-CWIP       IP       VSS  20f
-CWIN       IN       VSS  20f
-CWQP       QP       VSS  20f
-CWQN       QN       VSS  20f
-CWIB_VM    IB_VM    VSS  20f
-CWI_B0     I_B0     VSS  10f
-CWI_B1     I_B1     VSS  10f
-CWI_B2     I_B2     VSS  10f
-CWI_B3     I_B3     VSS  10f
-CWI_SGN    I_SGN    VSS  10f
-CWI_SGN_B  I_SGN_B  VSS  10f
-CWQ_B0     Q_B0     VSS  10f
-CWQ_B1     Q_B1     VSS  10f
-CWQ_B2     Q_B2     VSS  10f
-CWQ_B3     Q_B3     VSS  10f
-CWQ_SGN    Q_SGN    VSS  10f
-CWQ_SGN_B  Q_SGN_B  VSS  10f
-
 .ends hoyvec_vm
