@@ -88,6 +88,7 @@ save v(ip) v(in) v(sump) v(sumn)
 ac lin 1 2.44e9 2.44e9
 let vm_gain_db = db((v(sump) - v(sumn)) / (v(ip) - v(in)))
 echo "vm_gain_db = $&vm_gain_db"
+rusage time
 .endc
 
 .end
