@@ -64,13 +64,25 @@ foreach column $order index [lsearch -all $order *] {
     lappend units [list 1 [expr {$columns - 1 - $column}] $type $bit]
 }
 
+# Two straps share each finger, one near either end.
+foreach {device width} [list tail $tail_w switch $switch_w pair $pair_w quad $quad_w diode $diode_w] {
+    if {$width < 1.0} {
+        error "$device fingers of $width um leave no room for two straps"
+    }
+}
+
+# finger pitch of the generators, which short gates widen for their contacts
+proc finger_pitch {l} {
+    return [expr {max($l + 0.29, 0.48)}]
+}
+
 # quad pitch sets the slice tracks
-set quad_span  [expr {2 * 0.48 + 0.29}]
+set quad_span  [expr {$quad_nf * [finger_pitch $quad_l] + 0.29}]
 set quad_pitch [expr {max(2.1, $quad_span + 0.85)}]
 set track_vss  [expr {1.5 * $quad_pitch + 0.7}]
 set pitch      [expr {2 * $track_vss + 0.7}]
 
-set tail_per_row [expr {int(($pitch - 1.3) / ($tail_l + 0.29))}]
+set tail_per_row [expr {int(($pitch - 1.3) / [finger_pitch $tail_l])}]
 set tail_rows    [expr {int(ceil(double($tail_nf) / $tail_per_row))}]
 
 set gap        0.35
@@ -251,9 +263,20 @@ set h [device_half $quad_w]
 set quad_y [expr {$y + $h}]
 set row_top [expr {$y + 2 * $h}]
 
+# net and landing x of a slice terminal, from the caller's nets and tracks
+proc pin {key} {
+    upvar 1 nets nets tracks tracks
+    return [list [dict get $nets $key] [dict get $tracks $key]]
+}
+
+proc pin_at {key x} {
+    upvar 1 nets nets
+    return [list [dict get $nets $key] $x]
+}
+
 # unit of the vector modulator; type I or Q, or "" for a dummy
 proc slice {name type bit} {
-    global tail_w tail_l tail_nf tail_rows tail_per_row tail_y
+    global tail_w tail_l tail_nf tail_rows tail_y
     global switch_w switch_l switch_nf switch_y
     global pair_w pair_l pair_nf pair_y
     global quad_w quad_l quad_nf quad_y quad_pitch track_vss strip_y pitch
@@ -284,15 +307,6 @@ proc slice {name type bit} {
             dict set nets $key VSS
         }
     }
-    proc pin {key} {
-        upvar nets nets tracks tracks
-        return [list [dict get $nets $key] [dict get $tracks $key]]
-    }
-    proc pin_at {key x} {
-        upvar nets nets
-        return [list [dict get $nets $key] $x]
-    }
-
     foreach y $strip_y {
         ptap $y [expr {-$pitch / 2.0}] [expr {$pitch / 2.0}] [list -$track_vss $track_vss]
     }
@@ -381,9 +395,16 @@ proc row_frame {row x} {
 }
 
 # absolute height of a bus in a row
+# Row 1 takes the input buses in reverse order, so that I and Q meet the
+# same number of riser crossings over the two rows.
+set input_swap [dict create IP QN IN QP QP IN QN IP]
+
 proc bus_at {row net} {
     if {[dict exists $::sum_y $net]} {
         return [dict get $::sum_y $net]
+    }
+    if {$row == 1 && [dict exists $::input_swap $net]} {
+        set net [dict get $::input_swap $net]
     }
     set y [dict get $::bus_y $net]
     return [expr {$row == 0 ? $y : 2 * $::axis - $y}]
@@ -394,7 +415,6 @@ proc bus_at {row net} {
 # ---------------------------------------------------------------------------
 
 load hoyvec_vm
-snap internal
 
 proc column_x {column} {
     return [expr {($column + 1) * $::pitch}]
@@ -406,9 +426,9 @@ foreach unit $units {
     slice [string tolower $type]${bit}_r${row}c$column $type $bit
 }
 foreach row {0 1} {
-    foreach column [list -1 $columns] {
+    foreach column [list -1 $columns] side {left right} {
         set frame [row_frame $row [column_x $column]]
-        slice dummy_r${row}c$column "" 0
+        slice dummy_r${row}_$side "" 0
     }
 }
 set frame {0 0 1}
