@@ -485,6 +485,7 @@ ptap [expr {$diode_y - [device_half $diode_w] - 0.6}] \
 # summing load, legs in the order P N N P
 set load_pitch [expr {$load_w + 1.8}]
 set load_x0 [expr {$joins_right + 1.0 + $load_w / 2.0}]
+# the generator's head contacts sit l/2 + 1 um either side of the leg centre
 set head_y [expr {$load_l / 2.0 + 1.0}]
 set load_y [expr {$axis + $head_y}]
 set legs {RP1 SUMP RN1 SUMN RN2 SUMN RP2 SUMP}
@@ -492,7 +493,7 @@ set load_generator [format sky130_fd_pr__res_high_po_%s [string map {. p} [forma
 set index 0
 foreach {leg net} $legs {
     set x [expr {$load_x0 + $index * $load_pitch}]
-    lassign [place [string tolower $leg] $load_generator $x $load_y w $load_w l $load_l guard 0] width height
+    place [string tolower $leg] $load_generator $x $load_y w $load_w l $load_l guard 0
     set half [expr {$load_w / 2.0 - 0.2}]
     rect m2 [expr {$x - $half}] [expr {$axis - 0.2}] [expr {$x + $half}] [expr {$axis + 0.2}]
     rect m3 [expr {$x - $half}] [expr {$axis - 0.2}] [expr {$x + $half}] [expr {$axis + 0.2}]
@@ -501,7 +502,6 @@ foreach {leg net} $legs {
     set y [dict get $sum_y $net]
     rect m3 [expr {$x - 0.5}] $axis [expr {$x + 0.5}] [expr {$y + ($y > $axis ? 0.3 : -0.3)}]
     rect via3 [expr {$x - 0.4}] [expr {$y - 0.16}] [expr {$x + 0.4}] [expr {$y + 0.16}]
-    set load_top [expr {$load_y + $height / 2.0}]
     incr index
 }
 set load_right [expr {$load_x0 + ($index - 1) * $load_pitch + $load_w / 2.0}]
