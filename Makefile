@@ -9,7 +9,7 @@ SLOT_NS := 14
 SETTLING_SLOT_NS := 40
 SETTLING_ORDER   := 0 9 1 10 2 11 3 12 4 13 5 14 6 15 7 8 0
 
-.PHONY: all pins sim test test-measure signoff crossings
+.PHONY: all pins layout plots sim test test-measure signoff crossings
 
 all: pins
 
@@ -28,6 +28,25 @@ benches/compression_pins.inc: benches/pins.tcl
 # every step changes the conducting current by 11 to 19 units
 benches/settling_pins.inc: benches/pins.tcl
 	tclsh benches/pins.tcl $(SETTLING_SLOT_NS) $(SETTLING_ORDER) > $@
+
+# ---------------------------------------------------------------------------
+# Layout
+# ---------------------------------------------------------------------------
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT  := build/layout/hoyvec_vm.gds build/layout/hoyvec_vm.mag
+
+layout: $(LAYOUT)
+
+$(LAYOUT) &: layout/hoyvec_vm.tcl circuits/hoyvec_vm.spice circuits/hoyvec_slice.spice
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/hoyvec_vm.tcl
+	test -s build/layout/hoyvec_vm.gds
+
+# picture of the drawn core, not run in CI
+plots: doc/hoyvec_vm_layout.png
+
+doc/hoyvec_vm_layout.png: layout/plot.py build/layout/hoyvec_vm.gds
+	$(PYTHON_EXE) layout/plot.py build/layout/hoyvec_vm.gds $@
 
 # ---------------------------------------------------------------------------
 # Whole chain at typical
@@ -60,7 +79,7 @@ test-measure:
 	tclsh tests/all.tcl
 
 # signoff exits 0 on PASS and OPEN, 1 on FAIL, 2 on ERROR
-signoff: pins
+signoff: pins layout
 	@for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
 	    signoff run $$config || exit 1; \
