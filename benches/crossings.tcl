@@ -43,7 +43,11 @@ set crossings {
     fs_low_supply  fs  1.71   85  low
 }
 
-set benches {ac noise compression power chain settling stability startup lna_ppf vm_op}
+set benches {ac noise compression power chain settling stability startup lna_ppf}
+
+# vm_op probes devices by their schematic names, which the extracted core
+# renumbers, so it runs on the schematic.
+set schematic vm_op
 
 # signoff refuses a deck that never uses {vdd} at several corners of
 # different supply, so the filter-only bench runs once a crossing.
@@ -95,6 +99,7 @@ set date [clock format [clock seconds] -format %Y-%m-%d -gmt 1]
 
 set out $scratch/out
 set commands [list "signoff sim $scratch/hoyvec.toml [join $benches] --corner [join $names ,] -j 2 --samples 0 --out $out"]
+lappend commands "signoff sim $scratch/hoyvec.toml $schematic --corner [join $names ,] -j 2 --samples 0 --schematic --out $scratch/$schematic"
 foreach name $names {
     lappend commands "signoff sim $scratch/hoyvec.toml $single --corner $name --samples 0 --out $scratch/${single}_$name"
 }
@@ -153,7 +158,7 @@ Each crossing below lies inside the specification's supply range of 1.71 to 1.89
 
 ## 2. Run
 
-The benches were run with the commands below, without mismatch samples, on at most 2 cores. The filter-only bench ppf_load runs once a crossing, because signoff refuses a deck that never uses the supply at several corners of different supply. The whole run took [format %.0f $wall] s of wall time and [format %.0f $cpu] s of CPU time. The commands exited with [join $statuses {, }] in turn, where 1 means that a row was missed or could not be measured.
+The benches were run with the commands below, without mismatch samples, on at most 2 cores. The VM operating-point bench vm_op runs on the schematic, because it probes devices by their schematic names. The filter-only bench ppf_load runs once a crossing, because signoff refuses a deck that never uses the supply at several corners of different supply. The whole run took [format %.0f $wall] s of wall time and [format %.0f $cpu] s of CPU time. The commands exited with [join $statuses {, }] in turn, where 1 means that a row was missed or could not be measured.
 
 ```
 [join $commands \n]
