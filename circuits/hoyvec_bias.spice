@@ -46,8 +46,10 @@ XM7   IB_OUT PG   VDD   VDD   sky130_fd_pr__pfet_01v8   w=32   l=1    nf=8   ad=
 * follows both Vth and overdrive through the corners.
 XM8   VCM_VM PG   VDD   VDD   sky130_fd_pr__pfet_01v8   w=32   l=1    nf=8   ad=4.64 as=5.8  pd=34.3 ps=42.9
 XMR1  VCM_VM VCM_VM NR1 VSS   sky130_fd_pr__nfet_01v8   w=1.85 l=0.15 nf=1   ad=0.537 as=0.537 pd=4.28 ps=4.28
-* 0.39 V at tt, VCM_VM 1.29 V
-XRR1  NR1   VSS   VSS         sky130_fd_pr__res_high_po w=1.41 l=34
+* 0.33 V at tt, VCM_VM 1.23 V. This splits the window between the tail
+* (110 mV over Vdsat at fs, 1.71 V, 85 C, res low) and the pair, whose drain
+* follows VDD (50 mV at the same crossing).
+XRR1  NR1   VSS   VSS         sky130_fd_pr__res_high_po w=1.41 l=28.8
 XCV1  VCM_VM VSS                sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * ---------------------------------------------------------------------------
