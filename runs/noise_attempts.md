@@ -42,4 +42,17 @@ Figures it moved, tt, ss and ff:
 | S11 (dB) | -10.20, -8.41, -11.71 | -7.33, -6.13, -8.52 |
 | Supply power at tt (mW) | 37.4 | 43.5 |
 
-The row is met at every locked corner, with 0.34 dB of margin at ff. The 7.5 dB target at ff is missed by 0.16 dB, and the slow and hot crossing stays at 8.89 dB, over the limit that binds the locked corners only. S11, a stretch row, lost about 2.5 dB to the larger feedback resistor and pmos. The 1.5 mW left at tt would buy about 0.1 dB more, and a second attempt was not made.
+The row is met at every locked corner, with 0.34 dB of margin at ff. The 7.5 dB target at ff is missed by 0.16 dB, and the slow and hot crossing stays at 8.89 dB, over the limit that binds the locked corners only. S11, a stretch row, lost about 2.5 dB to the larger feedback resistor and pmos. The 1.5 mW left at tt would buy about 0.1 dB more.
+
+## 3. Attempt 2
+
+The design review of the changed plan found the VM pair at the edge of saturation at fs, 1.71 V, 85 C, res low, because VCM_VM comes from a ground-referred replica while the pair's drain follows VDD. VCM_VM was lowered by 60 mV (replica resistor from 0.39 to 0.33 V at tt, VCM_VM 1.23 V at tt), which moves the smallest margins to 111 mV (tail) and 51 mV (pair), both at that crossing (vm_op, schematic). The pair now runs further from triode at every corner, and the VM core gained 0.6 dB. A further 40 mV moved the noise figure by 0.01 dB and cost the tail 25 mV, so it was not kept. The change is commit 7fb3813.
+
+| Corner | F - 1 LNA | F - 1 filter | F - 1 VM | F - 1 output | NF, worst state (dB) |
+|---|---|---|---|---|---|
+| tt | 1.12 | 0.90 | 1.51 | 0.44 | 6.98 |
+| ss | 0.88 | 0.74 | 1.35 | 0.38 | 6.46 |
+| ff | 1.34 | 1.04 | 1.52 | 0.50 | 7.45 |
+| slow and hot | 1.49 | 1.21 | 2.51 | 0.80 | 8.53 |
+
+Figures it moved, tt, ss and ff: maximum gain 20.52, 20.48, 19.37 dB; IP1dB -18.75 and -21.33 dBm (tt, ss); supply power 43.4 mW at tt. At the 85 C crossings on the schematic the noise figure is now 7.95 dB (tt, 1.8 V, res low), 7.88 dB (ff, 1.71 V), 8.53 dB (slow and hot) and 8.65 dB (fs, 1.71 V, res low). These figures are from the schematic, and the drawn VM core adds wiring that the next section covers.
