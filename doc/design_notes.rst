@@ -26,6 +26,15 @@ nodes or held a block alone. Those runs are not recorded.
    for VCM_VM at tt, ss and ff, inside the saturation window of every VM
    device.
 
+1.3 VGA common mode against a drain that follows VDD
+   VCM_VM comes from a replica stacked on ground, while the VGA pair's
+   drain sits one quad Vgs under VDD. At fs, 1.71 V, 85 C, res low, the
+   pair reached the edge of saturation at code 15 (margin -0.4 mV) and the
+   chain's gain fell to 12.5 dB. VCM_VM was lowered by 60 mV, to 1.23 V at
+   tt, which leaves 111 mV on the tail and 51 mV on the pair there. The
+   pair runs further from triode at every corner, and the VM core gained
+   0.6 dB at tt.
+
 2. LNA
 ------
 
