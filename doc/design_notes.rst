@@ -22,8 +22,8 @@ nodes or held a block alone. Those runs are not recorded.
    VCM_VM and VCM_OUT first came from guessed diode sizes. They are now a
    copy of the VGA pair device (and of the output pair device) at its own
    current density, stacked on a res_high_po of the beta multiplier's type,
-   so the drop follows the overdrive. The values are 1.29, 1.23 and 1.37 V
-   for VCM_VM at tt, ss and ff, inside the saturation window of every VM
+   so the drop follows the overdrive. VCM_VM is 1.23, 1.18 and 1.30 V at
+   tt, ss and ff (after 1.3), inside the saturation window of every VM
    device.
 
 1.3 VGA common mode against a drain that follows VDD

@@ -151,3 +151,122 @@ plan as written, and neither was simulated in its failing form here.
        -39 dBm.
      - compression bench: -20.3 dBm at ss. Row compression_reference:
        16 dB under the limit.
+
+4. Review of the first cut
+--------------------------
+
+The first-cut chain was reviewed by reading its circuits and benches and by
+running its benches at the locked corners and at five crossings. The
+findings and what became of them are listed below. Results are from the
+runs named in each row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - R3-1
+     - Noise figure 8.31 dB at tt and 8.99 dB at ff, 10.24 dB slow and
+       hot. The output pair referred almost as much as the VM core.
+     - high
+     - Per-block budget first, then the output stage at twice the current,
+       a larger LNA feedback resistor and pmos, and a higher-impedance
+       second filter stage. One attempt, recorded in
+       ``runs/noise_attempts.md``.
+     - noise bench. RESULT_R31
+   * - R3-2
+     - A slow tail after a code change: the tail-mirror gate IB_VM and the
+       output-stage gate common mode through VCM_OUT.
+     - high
+     - IB_VM at 200 uA into a diode four times wider, VCM_OUT from a
+       replica at 400 uA with no decoupling capacitor, and a pfet that
+       holds the source of every off slice at VDD (the third cause,
+       found while fixing the first two).
+     - Own rows settling_gain and settling_phase on the settling bench,
+       40 ns slots after changes of 11 to 19 units. RESULT_R32
+   * - R3-3
+     - The stability bench loaded the LNA with MIM stand-ins.
+     - medium
+     - The bench copies the top level with the real filter, VM core,
+       output stage and mixer model, at codes 0/0 and 15/15, both loops.
+     - stability bench. RESULT_R33
+   * - R3-4
+     - S11 (stretch) -8.4 dB at ss and -7.7 dB slow and hot.
+     - low
+     - None. The noise work took the match further away, because the
+       feedback resistor that sets it also sets the gain at the VGA gates.
+     - ac bench, s11_db. RESULT_R34
+   * - R3-5
+     - Supply power holds at tt only, and an integrator needs the maximum.
+     - low
+     - Power stated at every corner and crossing.
+     - power bench at every corner, ``runs/crossings.md``. RESULT_R35
+
+5. Review of the changed plan
+-----------------------------
+
+The changes above were reviewed against the specification by a reviewer
+who had no part in them and who had the requirements, the plan and a list
+of the changes. The reviewer ran the project's benches on a copy at the
+locked corners and at nine crossings of 85 C. Every finding is listed
+below with what became of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - PR-1
+     - Noise figure over 8 dB at most 85 C crossings: 8.29 dB at tt,
+       1.8 V, res low; 8.89 dB slow and hot; 9.63 dB at fs, 1.71 V, res
+       low. The budget was set at ff, and only ff at 1.89 V stays under
+       8 dB at 85 C.
+     - high
+     - None in this change. The locked corners meet the row. A fix needs
+       more signal gain ahead of the VM core or more gm without more
+       current, because 1.5 mW is left at tt.
+     - ``runs/crossings.md`` (crossings tt_hot and fs_low_supply added).
+       Listed in ``signoff/pending``. RESULT_PR1
+   * - PR-2
+     - Settling at the slow and hot crossing: 0.37 dB 10 ns after a
+       change, 14.5 ns to settle, because VCM_OUT still takes a 150 mV
+       kick.
+     - medium
+     - None in this change. The settling rows hold at tt, where they are
+       stated. A follower on VCM_OUT would lower its impedance about
+       four times.
+     - settling bench in ``runs/crossings.md``. RESULT_PR2
+   * - PR-3
+     - At fs, 1.71 V, 85 C, res low, the VM pair sits at the edge of
+       saturation (margin -0.4 mV at code 15) and maximum gain falls to
+       12.5 dB, because VCM_VM and VCM_OUT follow the ground-referred
+       replica while the pair drains follow VDD. The first cut had the
+       same fault.
+     - medium
+     - VCM_VM lowered by 60 mV, which splits the window between tail and
+       pair. A replica that includes the quad with its gate at VDD would
+       track both bounds, and is not built.
+     - vm_op at the crossing fs_low_supply in ``runs/crossings.md``.
+       RESULT_PR3
+   * - PR-4
+     - The filter figures were stale: stage 2 at 377 ohm and 170 fF, and
+       real gate loads of 73 fF (code 0) to 134 fF (code 15) against the
+       25 to 80 fF stand-ins of the ppf_load bench.
+     - low
+     - Pole figures corrected. The ppf_load bench keeps its stand-ins,
+       and its I/Q error (1.7 degrees at ss, 2.2 at ff) stays open
+       against the 1.5 degree target of DR-7. No row moves.
+     - ac bench, rms_phase_error_deg. RESULT_PR4
+   * - PR-5
+     - S11 (stretch) now missed at every corner.
+     - low
+     - Recorded as the price of the noise figure (R3-4).
+     - ac bench, s11_db. RESULT_PR5
