@@ -9,7 +9,7 @@ SLOT_NS := 14
 SETTLING_SLOT_NS := 40
 SETTLING_ORDER   := 0 9 1 10 2 11 3 12 4 13 5 14 6 15 7 8 0
 
-.PHONY: all pins layout plots sim test test-measure signoff crossings
+.PHONY: all pins layout plots sim test test-measure signoff crossings record
 
 all: pins
 
@@ -95,3 +95,12 @@ test: test-measure signoff
 
 crossings: pins
 	tclsh benches/crossings.tcl
+
+# ---------------------------------------------------------------------------
+# Sign-off results, run by hand and recorded in runs/signoff.md
+# ---------------------------------------------------------------------------
+
+record:
+	@start=$$(date +%s); \
+	$(MAKE) --no-print-directory signoff || exit 1; \
+	tclsh benches/record.tcl runs/signoff.md $$(( $$(date +%s) - start ))
