@@ -41,6 +41,7 @@ lassign [mos_size $slice_devices TAIL] tail_w tail_l tail_nf
 lassign [mos_size $slice_devices SW]   switch_w switch_l switch_nf
 lassign [mos_size $slice_devices PP]   pair_w pair_l pair_nf
 lassign [mos_size $slice_devices Q1]   quad_w quad_l quad_nf
+lassign [mos_size $slice_devices PU]   pullup_w pullup_l pullup_nf
 lassign [mos_size $core_devices DIODE] diode_w diode_l diode_nf
 
 set load_params [dict get $core_devices RP1]
@@ -78,20 +79,25 @@ proc finger_pitch {l} {
 
 # quad pitch sets the slice tracks
 set quad_span  [expr {$quad_nf * [finger_pitch $quad_l] + 0.29}]
-set quad_pitch [expr {max(2.1, $quad_span + 0.85)}]
+set quad_pitch [expr {max(1.7, $quad_span + 0.45)}]
 set track_vss  [expr {1.5 * $quad_pitch + 0.7}]
 set pitch      [expr {2 * $track_vss + 0.7}]
 
 set tail_per_row [expr {int(($pitch - 1.3) / [finger_pitch $tail_l])}]
 set tail_rows    [expr {int(ceil(double($tail_nf) / $tail_per_row))}]
 
-set gap        0.35
-set bus_pitch  0.8
-set bus_width  0.4
-set sum_width  0.6
-set sum_gap    2.0
-set sum_space  3.0
-set riser      0.34
+if {$pullup_nf != 1} {
+    error "the pull-up is drawn as one finger, not $pullup_nf"
+}
+
+set gap          0.35
+set bus_pitch    0.8
+set bus_width    0.4
+set input_step   3.0
+set sum_width    0.6
+set sum_gap      1.0
+set sum_space    3.0
+set riser        0.34
 
 # ---------------------------------------------------------------------------
 # Drawing primitives
@@ -231,6 +237,48 @@ proc ptap {y x1 x2 xs} {
     }
 }
 
+# n-tap strip in its own n-well, strapped in m1
+proc ntap {y x1 x2 xs} {
+    rect nsd $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
+    rect li  $x1 [expr {$y - 0.17}] $x2 [expr {$y + 0.17}]
+    rect nsc [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
+    rect m1  $x1 [expr {$y - 0.115}] $x2 [expr {$y + 0.115}]
+    rect mcon [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
+    foreach x $xs {
+        via1 $x $y h
+        land VDD $x $y via2
+    }
+}
+
+# One-finger pfet above the n-tap strip at ytap, its gate contact on the
+# far side. The right stripe is the source, tied down to the strip. Drain
+# and gate are {net x} landings, or empty to tie them to the strip too.
+proc pfet {instance x y w l ytap drain gate} {
+    place $instance sky130_fd_pr__pfet_01v8 $x $y w $w l $l nf 1 guard 0 \
+        {*}[expr {[lindex $::frame 2] > 0 ? {botc 0} : {topc 0}}]
+    set stripe [expr {$l / 2.0 + 0.145}]
+    set ydiff  [expr {$y - 0.095}]
+    set ygate  [expr {$y + 0.225 + $w / 2.0}]
+    set source [expr {$x + $stripe}]
+    if {$drain eq ""} {
+        rect m1 [expr {$x - $stripe - 0.115}] $ytap [expr {$source + 0.115}] [expr {$ygate + 0.115}]
+        return
+    }
+    rect m1 [expr {$source - 0.115}] $ytap [expr {$source + 0.115}] $ydiff
+
+    foreach {net xland} $drain {}
+    via1 [expr {$x - $stripe}] $ydiff v
+    rect m2 [expr {min($x - $stripe, $xland) - 0.16}] [expr {$ydiff - 0.13}] \
+            [expr {max($x - $stripe, $xland) + 0.16}] [expr {$ydiff + 0.13}]
+    land $net $xland $ydiff via2
+
+    foreach {net xland} $gate {}
+    via1 $x $ygate h
+    rect m2 [expr {min($x, $xland) - 0.16}] [expr {$ygate - 0.13}] \
+            [expr {max($x, $xland) + 0.16}] [expr {$ygate + 0.13}]
+    land $net $xland $ygate via2
+}
+
 # ---------------------------------------------------------------------------
 # Slice
 # ---------------------------------------------------------------------------
@@ -254,11 +302,31 @@ set y [expr {$y + 0.9}]
 set h [device_half $switch_w]
 set switch_y [expr {$y + $h}]
 set y [expr {$y + 2 * $h + $gap}]
+
+# pull-up band: n-well with its tap strip, the pfet above it
+set well_low  $y
+set ntap_y    [expr {$y + 0.43}]
+set pullup_y  [expr {$ntap_y + 0.615 + $pullup_w / 2.0}]
+set well_high [expr {$pullup_y + 0.405 + $pullup_w / 2.0}]
+set y [expr {$well_high + 0.34}]
+
+# input buses below the pair gates; the I and Q pairs sit further apart
+# than the two sides of a pair
+set input_y [dict create]
+foreach net {IP IN QP QN} offset {0.0 1.0 2.25 3.25} {
+    dict set input_y $net [expr {$y + 0.3 + $input_step * $offset}]
+}
+set y [expr {$y + 0.3 + $input_step * 3.25 + 0.5}]
+
 set h [device_half $pair_w]
 set pair_y [expr {$y + $h}]
 set y [expr {$y + 2 * $h + $gap}]
-lappend strip_y [expr {$y + 0.3}]
+set upper_strip [expr {$y + 0.3}]
 set y [expr {$y + 0.9}]
+
+# sign buses between the pair and the quads, away from the summing risers
+set sign_y [expr {$y + 0.2}]
+set y [expr {$sign_y + 3 * $bus_pitch + 1.8}]
 set h [device_half $quad_w]
 set quad_y [expr {$y + $h}]
 set row_top [expr {$y + 2 * $h}]
@@ -274,12 +342,24 @@ proc pin_at {key x} {
     return [list [dict get $nets $key] $x]
 }
 
+# Quads as {device drain source gate} from left to right. The outer pair
+# drains to the summing bus next to the row and the inner pair, merged on
+# one riser, to the far bus, so each slice crosses the near bus once. The
+# merged risers of the two rows sit on opposite sides of the column centre
+# so that they do not meet in the channel.
+set quad_order {
+    0 {quad1 SUMP DRAINP SGN quad3 SUMN DRAINP SGN_B quad2 SUMN DRAINN SGN quad4 SUMP DRAINN SGN_B}
+    1 {quad3 SUMN DRAINP SGN_B quad1 SUMP DRAINP SGN quad4 SUMP DRAINN SGN_B quad2 SUMN DRAINN SGN}
+}
+
 # unit of the vector modulator; type I or Q, or "" for a dummy
-proc slice {name type bit} {
+proc slice {name type bit row} {
     global tail_w tail_l tail_nf tail_rows tail_y
     global switch_w switch_l switch_nf switch_y
+    global pullup_w pullup_l pullup_y ntap_y well_low well_high
     global pair_w pair_l pair_nf pair_y
-    global quad_w quad_l quad_nf quad_y quad_pitch track_vss strip_y pitch
+    global quad_w quad_l quad_nf quad_y quad_pitch quad_order
+    global track_vss strip_y upper_strip pitch
 
     set q $quad_pitch
     if {$type eq "I"} {
@@ -296,9 +376,10 @@ proc slice {name type bit} {
 
     # x of every landing; a dummy lands everything on the left ground track
     set tracks [dict create VSS -$track_vss NBIAS [expr {1.5 * $q}] BIT [expr {-1.5 * $q}] \
-        TAIL 0.35 SOURCE -0.35 INP [expr {-0.5 * $q}] INN [expr {0.5 * $q}] \
-        DRAINP [expr {-$q}] DRAINN $q SGN [expr {-$q}] SGN_B 0.0 \
-        Q1 [expr {-1.5 * $q}] Q3 [expr {-0.5 * $q}] Q2 [expr {0.5 * $q}] Q4 [expr {1.5 * $q}]]
+        TAIL 0.35 SOURCE 0.0 INP -$q INN $q \
+        DRAINP [expr {-$q}] DRAINN $q]
+    set left  [expr {-$pitch / 2.0}]
+    set right [expr {$pitch / 2.0}]
     if {$type eq ""} {
         foreach key [dict keys $tracks] {
             dict set tracks $key -$track_vss
@@ -306,50 +387,52 @@ proc slice {name type bit} {
         foreach key [dict keys $nets] {
             dict set nets $key VSS
         }
+        ptap $upper_strip $left $right [list -$track_vss $track_vss]
+    } else {
+        ptap $upper_strip $left $right {}
     }
     foreach y $strip_y {
-        ptap $y [expr {-$pitch / 2.0}] [expr {$pitch / 2.0}] [list -$track_vss $track_vss]
+        ptap $y $left $right [list -$track_vss $track_vss]
     }
 
     # tail rows
-    set left $tail_nf
-    for {set row 0} {$row < $tail_rows} {incr row} {
-        set fingers [expr {int(ceil(double($left) / ($tail_rows - $row)))}]
-        set left [expr {$left - $fingers}]
-        nfet ${name}_tail$row 0 [lindex $tail_y $row] $tail_w $tail_l $fingers \
+    set fingers_left $tail_nf
+    for {set index 0} {$index < $tail_rows} {incr index} {
+        set fingers [expr {int(ceil(double($fingers_left) / ($tail_rows - $index)))}]
+        set fingers_left [expr {$fingers_left - $fingers}]
+        nfet ${name}_tail$index 0 [lindex $tail_y $index] $tail_w $tail_l $fingers \
             [list VSS [dict get $tracks VSS]] [pin TAIL] [concat [pin NBIAS] 1]
     }
 
-    # bit switch, input pair
+    # bit switch and source pull-up; the row's n-tap strip is fed from the dummies
     nfet ${name}_switch 0 $switch_y $switch_w $switch_l $switch_nf \
         [pin TAIL] [pin SOURCE] [concat [pin BIT] 1]
+    rect nwell [expr {$left - 0.2}] $well_low [expr {$right + 0.2}] $well_high
+    if {$type eq ""} {
+        ntap $ntap_y $left $right [list $q]
+        pfet ${name}_pullup -$q $pullup_y $pullup_w $pullup_l $ntap_y "" ""
+    } else {
+        ntap $ntap_y $left $right {}
+        pfet ${name}_pullup -$q $pullup_y $pullup_w $pullup_l $ntap_y [pin SOURCE] [pin BIT]
+    }
+
+    # input pair, gates facing the input buses
     nfet ${name}_pairp -$q $pair_y $pair_w $pair_l $pair_nf \
-        [pin SOURCE] [pin_at DRAINP [expr {$type eq "" ? -$track_vss : -$q}]] [concat [pin INP] 1]
+        [pin SOURCE] [pin_at DRAINP [expr {$type eq "" ? -$track_vss : -$q}]] [concat [pin INP] -1]
     nfet ${name}_pairn $q $pair_y $pair_w $pair_l $pair_nf \
-        [pin SOURCE] [pin_at DRAINN [expr {$type eq "" ? -$track_vss : $q}]] [concat [pin INN] 1]
+        [pin SOURCE] [pin_at DRAINN [expr {$type eq "" ? -$track_vss : $q}]] [concat [pin INN] -1]
 
-    # sign quad, drains on the summing risers
-    set top    [nfet ${name}_quad1 [expr {-1.5 * $q}] $quad_y $quad_w $quad_l $quad_nf \
-        [pin DRAINP] [pin_at SUMP [dict get $tracks Q1]] {"" 0 1}]
-    set bottom [nfet ${name}_quad3 [expr {-0.5 * $q}] $quad_y $quad_w $quad_l $quad_nf \
-        [pin DRAINP] [pin_at SUMN [dict get $tracks Q3]] {"" 0 -1}]
-    nfet ${name}_quad2 [expr {0.5 * $q}] $quad_y $quad_w $quad_l $quad_nf \
-        [pin DRAINN] [pin_at SUMN [dict get $tracks Q2]] {"" 0 1}
-    nfet ${name}_quad4 [expr {1.5 * $q}] $quad_y $quad_w $quad_l $quad_nf \
-        [pin DRAINN] [pin_at SUMP [dict get $tracks Q4]] {"" 0 -1}
-
-    # sign gates meet in m2 above and below the quads
-    foreach ygate [list $top $bottom] pads [list [list -1.5 0.5] [list -0.5 1.5]] key {SGN SGN_B} {
-        set xs {}
-        foreach p $pads {
-            set x [expr {$p * $q}]
-            via1 $x $ygate h
-            lappend xs $x
+    # sign quad, gates down to the sign buses
+    foreach {device drain source gate} [dict get $quad_order $row] position {-1.5 -0.5 0.5 1.5} {
+        set x [expr {$position * $q}]
+        set xdrain [expr {abs($position) > 1 ? $x : $row == 0 ? -0.5 * $q : 0.5 * $q}]
+        set xgate  $x
+        if {$type eq ""} {
+            set xdrain -$track_vss
+            set xgate  -$track_vss
         }
-        lappend xs [dict get $tracks $key]
-        rect m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.19}] [expr {$ygate - 0.14}] \
-                [expr {[tcl::mathfunc::max {*}$xs] + 0.19}] [expr {$ygate + 0.14}]
-        land [dict get $nets $key] [dict get $tracks $key] $ygate via2
+        nfet ${name}_$device $x $quad_y $quad_w $quad_l $quad_nf \
+            [pin $source] [pin_at $drain $xdrain] [concat [pin_at $gate $xgate] -1]
     }
 }
 
@@ -358,7 +441,7 @@ proc slice {name type bit} {
 # ---------------------------------------------------------------------------
 
 # bus rows in row-0 local height; row 1 mirrors them about the channel axis
-set lower_buses [list VSS IB_VM I_B0 I_B1 I_B2 I_B3 Q_B0 Q_B1 Q_B2 Q_B3]
+set lower_buses [list VSS VDD IB_VM I_B0 I_B1 I_B2 I_B3 Q_B0 Q_B1 Q_B2 Q_B3]
 set input_buses [list IP IN QP QN]
 set sign_buses  [list I_SGN I_SGN_B Q_SGN Q_SGN_B]
 
@@ -366,24 +449,13 @@ set bus_y [dict create]
 foreach net $lower_buses index [lsearch -all $lower_buses *] {
     dict set bus_y $net [expr {0.8 + $bus_pitch * $index}]
 }
-# Input buses spread over the height left below the pair gates, because
-# their coupling loads the filter outputs. The I and Q pairs sit further
-# apart than the two sides of a pair.
-set input_top  [expr {$pair_y + $pair_w / 2.0 + 0.275 - 1.0}]
-set input_low  [expr {[dict get $bus_y Q_B3] + 2.5}]
-set input_step [expr {min(2.4, ($input_top - $input_low) / 3.25)}]
-if {$input_step < 1.0} {
-    error "no room for the input buses"
-}
-foreach net $input_buses offset {3.25 2.25 1.0 0.0} {
-    dict set bus_y $net [expr {$input_top - $input_step * $offset}]
-}
+set bus_y [dict merge $bus_y $input_y]
 foreach net $sign_buses index [lsearch -all $sign_buses *] {
-    dict set bus_y $net [expr {$row_top + 0.5 + $bus_pitch * $index}]
+    dict set bus_y $net [expr {$sign_y + $bus_pitch * $index}]
 }
 # summing buses kept well apart, because their coupling counts twice
 set sum_offset [expr {($sum_width + $sum_space) / 2.0}]
-set axis [expr {$row_top + 0.5 + $bus_pitch * 3 + $bus_width / 2 + $sum_gap + $sum_width / 2 + $sum_offset}]
+set axis [expr {$row_top + $sum_gap + $sum_width / 2 + $sum_offset}]
 set sum_y [dict create SUMP [expr {$axis - $sum_offset}] SUMN [expr {$axis + $sum_offset}]]
 set row_nets [concat $lower_buses $input_buses $sign_buses]
 
@@ -423,12 +495,12 @@ proc column_x {column} {
 foreach unit $units {
     lassign $unit row column type bit
     set frame [row_frame $row [column_x $column]]
-    slice [string tolower $type]${bit}_r${row}c$column $type $bit
+    slice [string tolower $type]${bit}_r${row}c$column $type $bit $row
 }
 foreach row {0 1} {
     foreach column [list -1 $columns] side {left right} {
         set frame [row_frame $row [column_x $column]]
-        slice dummy_r${row}_$side "" 0
+        slice dummy_r${row}_$side "" 0 $row
     }
 }
 set frame {0 0 1}
@@ -451,6 +523,8 @@ set landings [concat $landings $bus_landings]
 
 # Each row bus meets its twin on an m3 join. Control joins sit left of the
 # array, input joins right of it and wider apart, away from the control nets.
+# Input and summing buses start at the first column's risers.
+set first_riser [expr {[column_x 0] - 1.5 * $quad_pitch - 0.5}]
 set control_nets [concat $lower_buses $sign_buses]
 set join_x [dict create]
 foreach net $control_nets index [lsearch -all $control_nets *] {
@@ -469,7 +543,7 @@ foreach net $row_nets {
         if {$x < $array_left} {
             rect m4 [expr {$x - 0.2}] [expr {$y - $bus_width / 2}] $array_right [expr {$y + $bus_width / 2}]
         } else {
-            rect m4 $array_left [expr {$y - $bus_width / 2}] [expr {$x + 0.2}] [expr {$y + $bus_width / 2}]
+            rect m4 $first_riser [expr {$y - $bus_width / 2}] [expr {$x + 0.2}] [expr {$y + $bus_width / 2}]
         }
     }
 }
@@ -507,12 +581,17 @@ foreach {leg net} $legs {
 set load_right [expr {$load_x0 + ($index - 1) * $load_pitch + $load_w / 2.0}]
 foreach net {SUMP SUMN} {
     set y [dict get $sum_y $net]
-    rect m4 [expr {$array_left + 0.2}] [expr {$y - $sum_width / 2}] $load_right [expr {$y + $sum_width / 2}]
+    rect m4 $first_riser [expr {$y - $sum_width / 2}] $load_right [expr {$y + $sum_width / 2}]
 }
 
-# supply bar across the heads of the legs
+# supply bar across the heads of the legs, joined to the lower supply bus
 set vdd_y [expr {$load_y + $head_y}]
-rect m1 [expr {$load_x0 - $load_w / 2.0 + 0.02}] [expr {$vdd_y - 1.0}] [expr {$load_right - 0.02}] [expr {$vdd_y + 1.0}]
+set vdd_x [expr {$load_right + 1.0}]
+rect m1 [expr {$load_x0 - $load_w / 2.0 + 0.02}] [expr {$vdd_y - 1.0}] [expr {$vdd_x + 0.2}] [expr {$vdd_y + 1.0}]
+via1 $vdd_x $vdd_y h
+lappend landings [list VDD $vdd_x $vdd_y via2] [list VDD $vdd_x [bus_at 0 VDD] via3]
+set y [bus_at 0 VDD]
+rect m4 $array_right [expr {$y - $bus_width / 2}] [expr {$vdd_x + 0.2}] [expr {$y + $bus_width / 2}]
 
 # ---------------------------------------------------------------------------
 # Risers
@@ -564,7 +643,7 @@ foreach net $row_nets {
     port_label $net metal3 [dict get $join_x $net] [bus_at 0 $net]
 }
 foreach net {SUMP SUMN} {
-    port_label $net metal4 [expr {$array_left + 1.0}] [dict get $sum_y $net]
+    port_label $net metal4 [expr {$first_riser + 0.3}] [dict get $sum_y $net]
 }
 port_label VDD metal1 [expr {$load_x0}] $vdd_y
 
