@@ -93,7 +93,7 @@ if {$pullup_nf != 1} {
 set gap          0.35
 set bus_pitch    0.8
 set bus_width    0.4
-set input_step   3.0
+set input_step   2.2
 set sum_width    0.6
 set sum_gap      1.0
 set sum_space    3.0
