@@ -79,7 +79,7 @@ proc finger_pitch {l} {
 
 # quad pitch sets the slice tracks
 set quad_span  [expr {$quad_nf * [finger_pitch $quad_l] + 0.29}]
-set quad_pitch [expr {max(1.7, $quad_span + 0.45)}]
+set quad_pitch [expr {$quad_span + 0.45}]
 set track_vss  [expr {1.5 * $quad_pitch + 0.7}]
 set pitch      [expr {2 * $track_vss + 0.7}]
 
@@ -253,6 +253,8 @@ proc ntap {y x1 x2 xs} {
 # One-finger pfet above the n-tap strip at ytap, its gate contact on the
 # far side. The right stripe is the source, tied down to the strip. Drain
 # and gate are {net x} landings, or empty to tie them to the strip too.
+# The offsets are those of the generator's cell, which is centred on its
+# well and gate contact rather than on its diffusion.
 proc pfet {instance x y w l ytap drain gate} {
     place $instance sky130_fd_pr__pfet_01v8 $x $y w $w l $l nf 1 guard 0 \
         {*}[expr {[lindex $::frame 2] > 0 ? {botc 0} : {topc 0}}]
@@ -310,13 +312,14 @@ set pullup_y  [expr {$ntap_y + 0.615 + $pullup_w / 2.0}]
 set well_high [expr {$pullup_y + 0.405 + $pullup_w / 2.0}]
 set y [expr {$well_high + 0.34}]
 
-# input buses below the pair gates; the I and Q pairs sit further apart
-# than the two sides of a pair
+# Input buses below the pair gates. The two sides of a pair never run
+# side by side, because their coupling counts twice on the differential
+# signal and loads the filter outputs most.
 set input_y [dict create]
-foreach net {IP IN QP QN} offset {0.0 1.0 2.25 3.25} {
-    dict set input_y $net [expr {$y + 0.3 + $input_step * $offset}]
+foreach net {IP QP IN QN} index {0 1 2 3} {
+    dict set input_y $net [expr {$y + 0.3 + $input_step * $index}]
 }
-set y [expr {$y + 0.3 + $input_step * 3.25 + 0.5}]
+set y [expr {$y + 0.3 + $input_step * 3 + 0.5}]
 
 set h [device_half $pair_w]
 set pair_y [expr {$y + $h}]
@@ -376,8 +379,7 @@ proc slice {name type bit row} {
 
     # x of every landing; a dummy lands everything on the left ground track
     set tracks [dict create VSS -$track_vss NBIAS [expr {1.5 * $q}] BIT [expr {-1.5 * $q}] \
-        TAIL 0.35 SOURCE 0.0 INP -$q INN $q \
-        DRAINP [expr {-$q}] DRAINN $q]
+        TAIL 0.35 SOURCE 0.0 INP -$q INN $q DRAINP -$q DRAINN $q]
     set left  [expr {-$pitch / 2.0}]
     set right [expr {$pitch / 2.0}]
     if {$type eq ""} {
@@ -389,6 +391,8 @@ proc slice {name type bit row} {
         }
         ptap $upper_strip $left $right [list -$track_vss $track_vss]
     } else {
+        # Tie the strip under the quads through the dummies at the row's ends,
+        # so that no ground riser crosses the input buses.
         ptap $upper_strip $left $right {}
     }
     foreach y $strip_y {
@@ -418,9 +422,9 @@ proc slice {name type bit row} {
 
     # input pair, gates facing the input buses
     nfet ${name}_pairp -$q $pair_y $pair_w $pair_l $pair_nf \
-        [pin SOURCE] [pin_at DRAINP [expr {$type eq "" ? -$track_vss : -$q}]] [concat [pin INP] -1]
+        [pin SOURCE] [pin DRAINP] [concat [pin INP] -1]
     nfet ${name}_pairn $q $pair_y $pair_w $pair_l $pair_nf \
-        [pin SOURCE] [pin_at DRAINN [expr {$type eq "" ? -$track_vss : $q}]] [concat [pin INN] -1]
+        [pin SOURCE] [pin DRAINN] [concat [pin INN] -1]
 
     # sign quad, gates down to the sign buses
     foreach {device drain source gate} [dict get $quad_order $row] position {-1.5 -0.5 0.5 1.5} {
@@ -469,7 +473,7 @@ proc row_frame {row x} {
 # absolute height of a bus in a row
 # Row 1 takes the input buses in reverse order, so that I and Q meet the
 # same number of riser crossings over the two rows.
-set input_swap [dict create IP QN IN QP QP IN QN IP]
+set input_swap [dict create IP QN QN IP QP IN IN QP]
 
 proc bus_at {row net} {
     if {[dict exists $::sum_y $net]} {
