@@ -377,7 +377,7 @@ proc slice {name type bit row} {
         dict set nets $inner ${name}_$inner
     }
 
-    # x of every landing; a dummy lands everything on the left ground track
+    # x of every landing; a dummy lands all but its tap strip on the left ground track
     set tracks [dict create VSS -$track_vss NBIAS [expr {1.5 * $q}] BIT [expr {-1.5 * $q}] \
         TAIL 0.35 SOURCE 0.0 INP -$q INN $q DRAINP -$q DRAINN $q]
     set left  [expr {-$pitch / 2.0}]
