@@ -9,7 +9,7 @@ SLOT_NS := 14
 SETTLING_SLOT_NS := 40
 SETTLING_ORDER   := 0 9 1 10 2 11 3 12 4 13 5 14 6 15 7 8 0
 
-.PHONY: all pins layout plots sim test test-measure signoff crossings record
+.PHONY: all pins layout extract plots sim test test-measure signoff crossings record
 
 all: pins
 
@@ -41,6 +41,18 @@ layout: $(LAYOUT)
 $(LAYOUT) &: layout/hoyvec_vm.tcl circuits/hoyvec_vm.spice circuits/hoyvec_slice.spice
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/hoyvec_vm.tcl
 	test -s build/layout/hoyvec_vm.gds
+
+# ---------------------------------------------------------------------------
+# Extraction with merged fingers
+# ---------------------------------------------------------------------------
+
+EXTRACTED := build/extracted_merged/hoyvec_vm.spice
+
+extract: $(EXTRACTED)
+
+$(EXTRACTED): layout/extract.tcl build/layout/hoyvec_vm.gds circuits/hoyvec_vm.spice
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl
+	test -s $@
 
 # picture of the drawn core, not run in CI
 plots: doc/hoyvec_vm_layout.png
@@ -79,7 +91,7 @@ test-measure:
 	tclsh tests/all.tcl
 
 # signoff exits 0 on PASS and OPEN, 1 on FAIL, 2 on ERROR
-signoff: pins layout
+signoff: pins layout extract
 	@for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
 	    signoff run $$config || exit 1; \
