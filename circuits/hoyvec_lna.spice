@@ -16,7 +16,7 @@
 XMB0  IB_LNA  IB_LNA  VSS  VSS  sky130_fd_pr__nfet_01v8  w=4     l=1     nf=2   ad=0.58  as=1.16  pd=4.58   ps=9.16
 XMB1  PD      IB_LNA  VSS  VSS  sky130_fd_pr__nfet_01v8  w=16    l=1     nf=8   ad=2.32  as=2.9   pd=18.32  ps=22.9
 * 1:34 to the pmos halves, about 5.8 mA each
-XMB2  PD      PD      VDD  VDD  sky130_fd_pr__pfet_01v8  w=8.82  l=0.18  nf=3   ad=1.705 as=1.705 pd=12.92  ps=12.92
+XMB2  PD      PD      VDD  VDD  sky130_fd_pr__pfet_01v8  w=5.88  l=0.18  nf=2   ad=0.85  as=1.71  pd=6.46   ps=12.92
 
 * 40 MHz filter keeps the mirror noise off the pmos gates
 XRPG  PD    PG    VSS  sky130_fd_pr__res_high_po  w=1.41  l=20
@@ -40,17 +40,16 @@ XRHN  PG    HN    VSS  sky130_fd_pr__res_high_po  w=1.41  l=20
 * Amplifier halves
 * ---------------------------------------------------------------------------
 
-* L of 0.18 um trades ro against the Miller load on the input match. The
-* pmos is 1.5 times the nmos, which brings its 0.39 V overdrive down.
+* L of 0.18 um trades ro against the Miller load on the input match
 XMNP  OUTP  GP    VSS  VSS  sky130_fd_pr__nfet_01v8  w=200   l=0.18  nf=40  ad=29    as=30.45  pd=211.6  ps=222.18
 XMNN  OUTN  GN    VSS  VSS  sky130_fd_pr__nfet_01v8  w=200   l=0.18  nf=40  ad=29    as=30.45  pd=211.6  ps=222.18
-XMPP  OUTP  HP    VDD  VDD  sky130_fd_pr__pfet_01v8  w=300   l=0.18  nf=60  ad=43.5  as=44.95  pd=317.4  ps=328
-XMPN  OUTN  HN    VDD  VDD  sky130_fd_pr__pfet_01v8  w=300   l=0.18  nf=60  ad=43.5  as=44.95  pd=317.4  ps=328
+XMPP  OUTP  HP    VDD  VDD  sky130_fd_pr__pfet_01v8  w=200   l=0.18  nf=40  ad=29    as=30.45  pd=211.6  ps=222.18
+XMPN  OUTN  HN    VDD  VDD  sky130_fd_pr__pfet_01v8  w=200   l=0.18  nf=40  ad=29    as=30.45  pd=211.6  ps=222.18
 
-* 480 ohm buys 0.6 dB at the VGA gates for the noise figure, and S11 pays
-* for it (about -7.3 dB at tt and -6.1 dB at ss)
-XRFP  OUTP  GP    VSS  sky130_fd_pr__res_high_po  w=2.85  l=3
-XRFN  OUTN  GN    VSS  sky130_fd_pr__res_high_po  w=2.85  l=3
+* 540 ohm buys 0.8 dB at the VGA gates for the noise figure, and S11 pays
+* for it (about -7 dB at tt and -6 dB at ss)
+XRFP  OUTP  GP    VSS  sky130_fd_pr__res_high_po  w=2.85  l=3.5
+XRFN  OUTN  GN    VSS  sky130_fd_pr__res_high_po  w=2.85  l=3.5
 
 * ---------------------------------------------------------------------------
 * Estimated parasitics until drawn

@@ -55,9 +55,11 @@ nodes or held a block alone. Those runs are not recorded.
    first place to look. In block runs of the LNA and filter at tt, 20% more
    current, 50% wider nmos or pmos, or a 35% larger feedback resistor each
    moved the gate signal by only 0.2 to 0.5 dB, because the device and
-   filter capacitances hold the gain at 2.44 GHz. The feedback resistor was
-   raised from 370 to 485 ohm and the pmos widened to 300 um, for 0.6 dB.
-   S11 pays for it, at -7.3 dB at tt and -6.1 dB at ss.
+   filter capacitances hold the gain at 2.44 GHz. A 300 um pmos gained
+   nothing in the chain and was taken back to 200 um, which returns about
+   0.7 dB of S11. The feedback resistor went from 370 to 540 ohm, for
+   0.8 dB at the gates, and S11 pays for it, at about -7 dB at tt and -6 dB
+   at ss.
 
 3. Polyphase filter
 -------------------
