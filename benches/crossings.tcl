@@ -98,11 +98,17 @@ if {[exec git status --porcelain --untracked-files=no] ne ""} {
 set date [clock format [clock seconds] -format %Y-%m-%d -gmt 1]
 
 set out $scratch/out
-set commands [list "signoff sim $scratch/hoyvec.toml [join $benches] --corner [join $names ,] -j 2 --samples 0 --out $out"]
-lappend commands "signoff sim $scratch/hoyvec.toml $schematic --corner [join $names ,] -j 2 --samples 0 --schematic --out $scratch/$schematic"
+
+# cores for signoff sim, 2 unless JOBS says otherwise
+set jobs 2
+if {[info exists ::env(JOBS)]} {
+    set jobs $::env(JOBS)
+}
+set commands [list "signoff sim $scratch/hoyvec.toml [join $benches] --corner [join $names ,] -j $jobs --samples 0 --out $out"]
+lappend commands "signoff sim $scratch/hoyvec.toml $schematic --corner [join $names ,] -j $jobs --samples 0 --schematic --out $scratch/$schematic"
 
 # the power row holds at tt alone, so ss and ff are run here for the record
-lappend commands "signoff sim $scratch/hoyvec.toml power --corner tt,ss,ff -j 2 --samples 0 --out $scratch/power_locked"
+lappend commands "signoff sim $scratch/hoyvec.toml power --corner tt,ss,ff -j $jobs --samples 0 --out $scratch/power_locked"
 foreach name $names {
     lappend commands "signoff sim $scratch/hoyvec.toml $single --corner $name --samples 0 --out $scratch/${single}_$name"
 }
@@ -161,7 +167,7 @@ Each crossing below lies inside the specification's supply range of 1.71 to 1.89
 
 ## 2. Run
 
-The benches were run with the commands below, without mismatch samples, on at most 2 cores. The supply power is also run at the locked corners, because its row holds at tt alone. The VM operating-point bench vm_op runs on the schematic, because it probes devices by their schematic names. The filter-only bench ppf_load runs once a crossing, because signoff refuses a deck that never uses the supply at several corners of different supply. The whole run took [format %.0f $wall] s of wall time and [format %.0f $cpu] s of CPU time. The commands exited with [join $statuses {, }] in turn, where 1 means that a row was missed or could not be measured.
+The benches were run with the commands below, without mismatch samples, on at most $jobs cores. The supply power is also run at the locked corners, because its row holds at tt alone. The VM operating-point bench vm_op runs on the schematic, because it probes devices by their schematic names. The filter-only bench ppf_load runs once a crossing, because signoff refuses a deck that never uses the supply at several corners of different supply. The whole run took [format %.0f $wall] s of wall time and [format %.0f $cpu] s of CPU time. The commands exited with [join $statuses {, }] in turn, where 1 means that a row was missed or could not be measured.
 
 ```
 [join $commands \n]
