@@ -188,3 +188,63 @@ nodes or held a block alone. Those runs are not recorded.
    2.44 GHz, and it refuses a run whose median step is not the one it was
    given. The other transient benches compare settings with each other
    only, where the bias cancels.
+
+8. VM core layout
+-----------------
+
+8.1 Finger widths cut short
+   The layout script divided a device's width by its finger count in
+   integer arithmetic when both were whole numbers, so the quad, pair and
+   diode fingers came out too narrow and LVS reported the widths. The
+   division is now in floating point.
+
+8.2 Metal-1 islands on short gates
+   The generator alternates the gate contacts of short multi-finger
+   devices and leaves each unused pad as a small metal-1 island, which gave
+   816 minimum-area errors. A metal-1 bar across both pad rows joins them.
+
+8.3 Risers of the mirrored rows
+   Grouping the tail-gate risers by net and x merged those of both rows,
+   and the script's own clash check stopped. They are grouped by row too.
+
+8.4 Input buses side by side
+   The first drawing ran the four input buses 0.4 um apart, with 36 fF from
+   IP to IN, and the chain's phase error at tt rose to 3.3 degrees. The
+   buses are now spread, ordered IP, QP, IN, QN (reversed in the second row)
+   so that the two sides of a pair never run side by side, and IP to IN is
+   3.5 fF. Each input still carries about 51 fF of wiring, set by the
+   length of the two rows.
+
+8.5 Summing-node wiring
+   The summing nodes first carried 118 and 129 fF, 35 fF of it from the
+   sign buses that the summing risers crossed. The sign buses now run
+   between the pairs and the quads, and a slice's two inner quad drains
+   share one riser, which brings both nodes to 80 fF.
+
+8.6 Wiring against the noise figure
+   With the core extracted, the noise figure at ff rose by 0.84 dB on the
+   first drawing and 0.59 dB on the second. In scratch runs on the
+   extracted netlist, halving the wiring on the four inputs moved it by
+   0.27 dB and halving it on the summing nodes by 0.04 dB, so the filter
+   outputs carry most of the cost. The LNA's larger feedback resistor
+   (2.3) recovers it.
+
+8.7 Extraction too slow to simulate
+   Magic's netlist gives every finger its own device, 1,471 in all, and
+   the transient benches ran four to ten times longer than on the merged
+   netlist. The settling run did not finish in signoff's 30 minutes. The
+   project's own extraction (``layout/extract.tcl``) merges the fingers of
+   each device into one instance of the drawn finger width with m and mult
+   set to the finger count, and matches signoff's own extraction within
+   0.0002 dB and 0.0011 degrees on the chain.
+
+8.8 Model bin of a multi-finger device
+   ngspice picks the kit's model bin from the instance width, also when nf
+   is given. A 40.5 um tail with 27 fingers therefore runs in the bin of a
+   40.5 um device, while the drawn 1.5 um fingers run in their own, and at
+   the same bias the two differ by 17% in drain current. Every schematic
+   in ``circuits/`` writes its devices as the whole width with nf, so the
+   undrawn blocks are simulated in wider bins than they will be drawn.
+   This is left as it is until those blocks are drawn, and it is one cause
+   of the difference between the VM core's schematic and extracted
+   figures.

@@ -7,9 +7,11 @@ Hoyvec plan review
 The plan of the chain was reviewed before design work began. Each finding
 below is a failing case worked by hand against the plan, with its severity,
 the fix taken into the plan, and the run of this project that covers it.
-Results are from the signoff run recorded in ``runs/signoff_first_cut.md``
-and from ``signoff sim`` runs of the design-review benches on the same
-netlists. Every result is from the schematic.
+Results are from the signoff run recorded in ``runs/signoff.md``, with the
+VM core extracted and the other blocks from their schematics, and from
+``signoff sim`` runs of the design-review benches (lna_ppf, ppf_load and
+vm_op), which hold only undrawn blocks and run on the schematics. The first
+cut's results are in ``runs/signoff_first_cut.md``.
 
 The findings and their status are listed in the table below.
 
@@ -29,17 +31,19 @@ The findings and their status are listed in the table below.
      - Budget F - 1 per block at the EMF, raise the VGA gates about 4 dB
        over the EMF, double the VGA gm at half R_SUM, mixer-model resistor
        noiseless.
-     - noise bench with its contribution list. Open: 8.31 dB at tt,
-       8.99 dB at ff. The gates sit 2.6 dB over the EMF, and F - 1 at tt in
-       state 1 is 1.23 (LNA), 1.05 (filter), 2.12 (VM), 1.34 (output).
+     - noise bench with its contribution list: 7.39 dB at tt, 6.91 dB at
+       ss, 7.80 dB at ff, after three attempts (R3-1). The gates sit 4.0 dB
+       over the EMF at tt, and F - 1 at ff in state 1 is 1.28 (LNA), 0.98
+       (filter), 1.86 (VM), 0.69 (output).
    * - DR-2
      - The LNA was budgeted unloaded, which gave 8 to 9 dB and S11 of
        about -8 dB.
      - high
      - Filter at about 320 ohm and 0.2 pF, LNA at 6 mA a side, sized with
        its real load.
-     - lna_ppf bench at tt: LNA 14.3 dB, gate 8.6 dB over half the EMF,
-       S11 -10.3 dB. ac bench: S11 -10.2 dB (tt), -8.4 dB (ss).
+     - lna_ppf bench at tt: LNA 15.4 dB, gate 10.0 dB over half the EMF.
+       ac bench: S11 -7.0 dB (tt), -5.9 dB (ss), -8.3 dB (ff), given up
+       for the noise figure (R3-4).
    * - DR-3
      - A quad shared by all bits puts a pole that moves with code, and the
        min-gain settings fall 17 to 25 degrees behind.
@@ -47,7 +51,7 @@ The findings and their status are listed in the table below.
      - Every bit is a complete binary-weighted Gilbert slice on the shared
        load.
      - chain bench: 16 settings in place at tt, ss and ff. ac bench:
-       4.5 degrees of phase change between the gain levels at tt.
+       4.2 degrees of phase change between the gain levels at tt.
    * - DR-4
      - Constant-gm bias spreads overdrives by 2.4 times, which put the
        input pair in triode at ff.
@@ -55,68 +59,88 @@ The findings and their status are listed in the table below.
      - Tail Vdsat at most 0.1 V and switch drop at most 30 mV at ss,
        VCM_VM from a slice replica.
      - vm_op bench with hoyvec_bias at tt, ss and ff: smallest margins
-       157 mV (tail, ss), 228 mV (pair, ff), 302 mV (quad, ff); switch drop
-       12.6 mV at ss. The 1.71 V, 85 C, res-low crossing is not run yet.
+       120 mV (tail, ss), 294 mV (pair, ff), 306 mV (quad, ff); switch
+       drop 11.6 mV at ss. At the crossings (``runs/crossings.md``) the
+       smallest are RESULT_DR4.
    * - DR-5
      - The same bias law moves a -20 dBm IP1dB to -24.2 dBm at ss.
      - medium
      - At least 0.12 V of overdrive at ss in the VGA pairs and the output
        stage.
-     - compression bench: -20.3 dBm at ss, -17.4 dBm at tt.
+     - compression bench: -20.1 dBm at ss, -17.7 dBm at tt.
    * - DR-6
      - The LNA's loops lie inside one cell, so a plain deck cannot insert
        Tian's probes.
      - high
      - A command bench that reads the LNA from the sign-off netlist and
        inserts the probes at each feedback resistor's gate.
-     - stability bench: modulus margin 0.893 to 0.904. Differential T at
-       100 MHz is 6.97 at -68.6 degrees at tt, against a hand value of
-       about 8.7 at -60 degrees that leaves out the device capacitances.
+     - stability bench: modulus margin 0.916 to 0.925, with the real
+       filter, VM core and output stage as load (R3-3). Differential T at
+       100 MHz is 5.67 at -73.5 degrees at tt. The hand value of about 8.7
+       at -60 degrees was worked for the first cut's 370 ohm feedback
+       resistor and leaves out the device capacitances, so it is no longer
+       a close check.
    * - DR-7
      - Counting the gate load in the filter's capacitance put it 20% off
        centre, with 4.6 degrees of I/Q error at ff.
      - medium
      - Poles from the MIMs alone, gate load as a shunt at the second stage,
        target under 1.5 degrees and 0.3 dB at ss and ff.
-     - ppf_load bench with gate loads of codes 0, 11 and 15: 1.08 (tt),
-       1.70 (ss) and 2.20 (ff) degrees, at most 0.18 dB. Open against the
+     - ppf_load bench with gate loads of codes 0, 11 and 15: 1.24 (tt),
+       1.70 (ss) and 2.21 (ff) degrees, at most 0.20 dB. Open against the
        1.5 degree target, because the poles stay at 2.40 and 2.48 GHz.
-       The chain's RMS phase error is 1.17 degrees or less.
+       The chain's RMS phase error is 1.31 degrees or less.
    * - DR-8
      - About 68 runs at a 2-minute cap made 136 core-minutes.
      - medium
      - A CPU budget for each bench, at most 60 core-minutes in all.
      - ngspice analysis time from each run log, listed in section 2. The
-       whole run took 9.5 core-minutes.
+       chain's runs took 26 core-minutes of analysis with the VM core
+       extracted.
    * - DR-9
      - A 20 ns coupling into the output stage needs 100 ns to settle after
        a code change.
      - medium
      - Coupling time constant at most 2 ns, settling within 10 ns.
-     - Coupling of 1.3 kohm and 1 pF, 1.5 ns at tt in a block run of the
-       output stage. chain bench: worst
-       settling 7.4 ns at tt, and 16 settings in place at every corner
-       after a fixed 10 ns.
+     - Coupling of 1.3 kohm and 1 pF. The settling bench found slower
+       nodes behind it (R3-2). Every setting is within 0.105 dB and 0.082
+       degrees of its ac value 10 ns after a change at tt, and settles in
+       9.5 ns. chain bench: 16 settings in place at every corner after a
+       fixed 10 ns.
 
 2. Run time
 -----------
 
-Each bench's ngspice analysis time was read from its run log
-(``rusage time``) in the recorded signoff run, with eight runs sharing eight
-cores. The times are listed against the plan's budgets below.
+Each bench's ngspice analysis time was read from its run log (``Total
+analysis time``) in the signoff run recorded in ``runs/signoff.md``, with
+the VM core simulated from its merged-finger extraction and eight runs
+sharing eight cores. The times are listed against the plan's budgets below.
+The compression, chain, iip3 and settling runs are over their budgets,
+because the extracted core adds about 2,000 wiring capacitors to its
+280 devices. On the per-finger netlist
+that signoff extracts by itself (1,471 devices) they ran four to ten times
+longer, and the settling run did not finish in signoff's 30 minutes, so the
+project simulates its own extraction with the fingers of each device merged
+(``layout/extract.tcl``).
 
 =============  ========  =============  =============
 Bench          Runs      Seconds a run  Budget (s)
 =============  ========  =============  =============
-ac             3 + 30    2.7 and 1.5    15
-noise          3         0.4            10
-compression    3         58.7           60
-power          1         3.0            10
-iip3           1         47.0           120
-chain          3         64.0           90
-stability      3         0.1            10
-startup        6         1.5            10
+ac             3 + 30    3 to 19        15
+noise          3         0.3 to 1.4     10
+compression    3         128 to 133     60
+power          1         7.9            10
+iip3           1         116            120
+chain          3         142 to 144     90
+settling       1         425            180
+stability      3         3 to 11        10
+startup        6         0.8 to 2.8     10
 =============  ========  =============  =============
+
+The chain's runs took 26 core-minutes of analysis in all. The whole
+``signoff run`` of both configurations took 593 s of wall time on eight
+cores, of which the drawn core's DRC, LVS, extraction, gain row and layout
+fault took about 2 minutes.
 
 3. Second review
 ----------------
@@ -177,7 +201,9 @@ runs named in each row.
        a larger LNA feedback resistor and pmos, and a higher-impedance
        second filter stage. One attempt, recorded in
        ``runs/noise_attempts.md``.
-     - noise bench. RESULT_R31
+     - noise bench: 7.39 dB at tt, 6.91 dB at ss and 7.80 dB at ff with
+       the VM core extracted (``runs/signoff.md``). The third attempt was
+       needed because the drawn core's wiring added 0.6 dB at ff.
    * - R3-2
      - A slow tail after a code change: the tail-mirror gate IB_VM and the
        output-stage gate common mode through VCM_OUT.
@@ -187,19 +213,22 @@ runs named in each row.
        holds the source of every off slice at VDD (the third cause,
        found while fixing the first two).
      - Own rows settling_gain and settling_phase on the settling bench,
-       40 ns slots after changes of 11 to 19 units. RESULT_R32
+       40 ns slots after changes of 11 to 19 units: 0.105 dB and 0.082
+       degrees at tt with the VM core extracted, every setting settled in
+       9.5 ns. The README states 10 ns.
    * - R3-3
      - The stability bench loaded the LNA with MIM stand-ins.
      - medium
      - The bench copies the top level with the real filter, VM core,
        output stage and mixer model, at codes 0/0 and 15/15, both loops.
-     - stability bench. RESULT_R33
+     - stability bench: 0.916 to 0.925 at the locked corners, common mode
+       at code 15 worst. The gate load moves it by at most 0.002.
    * - R3-4
      - S11 (stretch) -8.4 dB at ss and -7.7 dB slow and hot.
      - low
      - None. The noise work took the match further away, because the
        feedback resistor that sets it also sets the gain at the VGA gates.
-     - ac bench, s11_db. RESULT_R34
+     - ac bench, s11_db: -7.0 dB at tt, -5.9 dB at ss, -8.3 dB at ff.
    * - R3-5
      - Supply power holds at tt only, and an integrator needs the maximum.
      - low
@@ -264,9 +293,9 @@ below with what became of it.
      - Pole figures corrected. The ppf_load bench keeps its stand-ins,
        and its I/Q error (1.7 degrees at ss, 2.2 at ff) stays open
        against the 1.5 degree target of DR-7. No row moves.
-     - ac bench, rms_phase_error_deg. RESULT_PR4
+     - ac bench, rms_phase_error_deg: 1.31 degrees or less.
    * - PR-5
      - S11 (stretch) now missed at every corner.
      - low
      - Recorded as the price of the noise figure (R3-4).
-     - ac bench, s11_db. RESULT_PR5
+     - ac bench, s11_db, as in R3-4.

@@ -56,3 +56,17 @@ The design review of the changed plan found the VM pair at the edge of saturatio
 | slow and hot | 1.49 | 1.21 | 2.51 | 0.80 | 8.53 |
 
 Figures it moved, tt, ss and ff: maximum gain 20.52, 20.48, 19.37 dB; IP1dB -18.75 and -21.33 dBm (tt, ss); supply power 43.4 mW at tt. At the 85 C crossings on the schematic the noise figure is now 7.95 dB (tt, 1.8 V, res low), 7.88 dB (ff, 1.71 V), 8.53 dB (slow and hot) and 8.65 dB (fs, 1.71 V, res low). These figures are from the schematic, and the drawn VM core adds wiring that the next section covers.
+
+## 4. Attempt 3, with the VM core drawn
+
+With the VM core drawn and extracted (C only), the noise figure at ff rose from 7.45 to 8.29 dB on the first drawing and to 8.04 dB on the second, which cut the summing-node wiring from about 124 to 80 fF and the filter-output wiring from about 67 to 51 fF. The filter-output load counts most: in scratch runs on the extracted netlist, halving the wiring on the four inputs moved the noise figure at ff by 0.27 dB and halving it on the summing nodes by 0.04 dB. The inputs run the length of the array in two rows, so the floor plan sets that load.
+
+The third attempt is in the LNA (commit 757f45a). The feedback resistor went from about 485 to 540 ohm, for 0.8 dB more at the VGA gates, and the pmos went back from 300 to 200 um, because the wider pmos had gained nothing in the chain and had cost 0.7 dB of S11. The figures below are from the recorded sign-off run (`runs/signoff.md`), with the VM core extracted and the other blocks from their schematics.
+
+| Corner | F - 1 LNA | F - 1 filter | F - 1 VM | F - 1 output | NF, worst state (dB) |
+|---|---|---|---|---|---|
+| tt | 1.08 | 0.87 | 1.87 | 0.62 | 7.39 |
+| ss | 0.85 | 0.72 | 1.69 | 0.55 | 6.91 |
+| ff | 1.28 | 0.98 | 1.86 | 0.69 | 7.80 |
+
+Figures it moved, tt, ss and ff, extracted: maximum gain 18.99 dB at tt and 18.05 dB at ff; IP1dB -20.11 dBm at ss; S11 -7.05, -5.89 and -8.26 dB; supply power 43.3 mW at tt. The row is met at every locked corner with 0.20 dB of margin at ff. The 7.5 dB target at ff is missed by 0.30 dB. The crossings are recorded in `runs/crossings.md`.
