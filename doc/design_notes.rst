@@ -222,7 +222,7 @@ nodes or held a block alone. Those runs are not recorded.
    share one riser, which brings both nodes to 80 fF.
 
 8.6 Wiring against the noise figure
-   With the core extracted, the noise figure at ff rose by 0.84 dB on the
+   With the core extracted, the noise figure at ff rose by 0.63 dB on the
    first drawing and 0.59 dB on the second. In scratch runs on the
    extracted netlist, halving the wiring on the four inputs moved it by
    0.27 dB and halving it on the summing nodes by 0.04 dB, so the filter
