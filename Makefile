@@ -68,7 +68,7 @@ AC_LOG    := build/signoff/hoyvec.sim.ac/spec/ac/tt/post.log
 CHAIN_LOG := build/signoff/hoyvec.sim.chain/spec/chain/tt/post.log
 
 # gain (dB) and phase (deg) of each state at 2.44 GHz, small-signal and in the transient
-sim: pins
+sim: pins layout extract
 	signoff sim signoff/hoyvec.toml ac --corner tt --samples 0
 	signoff sim signoff/hoyvec.toml chain --corner tt --samples 0
 	@awk -F' = ' ' \

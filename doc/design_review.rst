@@ -61,7 +61,8 @@ The findings and their status are listed in the table below.
      - vm_op bench with hoyvec_bias at tt, ss and ff: smallest margins
        120 mV (tail, ss), 294 mV (pair, ff), 306 mV (quad, ff); switch
        drop 11.6 mV at ss. At the crossings (``runs/crossings.md``) the
-       smallest are RESULT_DR4.
+       smallest are 111 mV (tail) and 51 mV (pair), both at fs, 1.71 V,
+       85 C, res low (after PR-3), and the switch drops 40 mV there.
    * - DR-5
      - The same bias law moves a -20 dBm IP1dB to -24.2 dBm at ss.
      - medium
@@ -233,7 +234,9 @@ runs named in each row.
      - Supply power holds at tt only, and an integrator needs the maximum.
      - low
      - Power stated at every corner and crossing.
-     - power bench at every corner, ``runs/crossings.md``. RESULT_R35
+     - power bench at every corner and crossing, ``runs/crossings.md``:
+       43.3 mW at tt, 28.4 mW at ss, 63.4 mW at ff, and 39.6 to 61.3 mW
+       at the crossings. The README states the largest.
 
 5. Review of the changed plan
 -----------------------------
@@ -259,11 +262,14 @@ below with what became of it.
        low. The budget was set at ff, and only ff at 1.89 V stays under
        8 dB at 85 C.
      - high
-     - None in this change. The locked corners meet the row. A fix needs
-       more signal gain ahead of the VM core or more gm without more
-       current, because 1.5 mW is left at tt.
+     - In part. The lower VCM_VM of PR-3 took 0.3 to 1.0 dB off these
+       crossings on the schematic, and the locked corners meet the row.
+       The rest needs more gain ahead of the VM core or more gm without
+       more current, because 1.7 mW is left at tt.
      - ``runs/crossings.md`` (crossings tt_hot and fs_low_supply added).
-       Listed in ``signoff/pending``. RESULT_PR1
+       Listed in ``signoff/pending``. With the VM core extracted: 8.43 dB
+       (tt, 85 C), 8.29 dB (ff, 1.71 V), 8.04 dB (ff, res high), 9.18 dB
+       slow and hot and 9.32 dB (fs, 1.71 V, 85 C).
    * - PR-2
      - Settling at the slow and hot crossing: 0.37 dB 10 ns after a
        change, 14.5 ns to settle, because VCM_OUT still takes a 150 mV
@@ -272,7 +278,11 @@ below with what became of it.
      - None in this change. The settling rows hold at tt, where they are
        stated. A follower on VCM_OUT would lower its impedance about
        four times.
-     - settling bench in ``runs/crossings.md``. RESULT_PR2
+     - settling bench in ``runs/crossings.md``: 0.39 dB and 14.5 ns slow and
+       hot, 0.40 dB and 18.6 ns at fs, 1.71 V, 85 C, res low, and at most
+       0.20 dB elsewhere. Listed in ``signoff/pending``. A replica at
+       800 uA brought the slow and hot case to 0.21 dB in a schematic run
+       and was not kept, for its 0.7 mW.
    * - PR-3
      - At fs, 1.71 V, 85 C, res low, the VM pair sits at the edge of
        saturation (margin -0.4 mV at code 15) and maximum gain falls to
@@ -284,7 +294,8 @@ below with what became of it.
        pair. A replica that includes the quad with its gate at VDD would
        track both bounds, and is not built.
      - vm_op at the crossing fs_low_supply in ``runs/crossings.md``.
-       RESULT_PR3
+       Pair margin 51 mV and tail margin 111 mV there; maximum gain
+       13.1 dB.
    * - PR-4
      - The filter figures were stale: stage 2 at 377 ohm and 170 fF, and
        real gate loads of 73 fF (code 0) to 134 fF (code 15) against the

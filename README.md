@@ -12,34 +12,40 @@ BIAS (beta multiplier and start-up) --> reference currents and common-mode volta
 
 ## 1. Results
 
-The table below is from the signoff run recorded in `runs/signoff_first_cut.md` (2026-12-20). Every figure is from the schematic netlists at the corners tt (1.8 V, 27 C), ss (1.71 V, -40 C, res and cap high) and ff (1.89 V, 85 C, res and cap low). None is from an extracted layout or from the model.
+The table below is from the signoff run recorded in `runs/signoff.md` (2026-12-20) at the corners tt (1.8 V, 27 C), ss (1.71 V, -40 C, res and cap high) and ff (1.89 V, 85 C, res and cap low). The VM core is simulated from its extracted layout (capacitance only) and the other blocks from their schematic netlists, which is what "extracted core" means below. signoff's own table calls these figures schematic, because four of the five blocks are not drawn. No figure is from the model. The last column gives the worst value over the nine crossings recorded in `runs/crossings.md` (supply 1.71 to 1.89 V, -40 to 85 C, res and cap high or low, sf and fs), on the same netlists.
 
-| Figure | Limit | tt | ss | ff | Status |
-|---|---|---|---|---|---|
-| Maximum gain, 2.40-2.48 GHz (dB) | at least 8 | 14.64 | 14.72 | 13.54 | met, schematic |
-| RMS phase error (deg) | at most 8 | 1.17 | 0.57 | 0.72 | met, schematic |
-| RMS phase error, 30 mismatch samples at tt (deg) | at most 8 | 1.57 worst | | | met, schematic |
-| RMS gain error (dB) | at most 1.2 | 0.27 | 0.29 | 0.27 | met, schematic |
-| Gain control range (dB) | at least 10 | 12.84 | 12.92 | 12.76 | met, schematic |
-| Input 1 dB compression (dBm) | at least -24 | -17.37 | -20.31 | -15.04 | met, schematic |
-| Noise figure at 2.44 GHz (dB) | at most 8 | 8.31 | 7.64 | 8.99 | missed, schematic |
-| Supply power (mW) | at most 45 at tt | 37.4 | | | met, schematic |
-| Settings in place, whole chain | 16 | 16 | 16 | 16 | met, schematic |
-| LNA modulus margin | at least 0.5 | 0.898 | 0.904 | 0.893 | met, schematic |
-| Bias start-up ratio, 10 ns and 10 us ramps | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | met, schematic |
-| S11 (dB), stretch | at most -9 | -10.20 | -8.41 | -11.71 | missed at ss, schematic |
-| IIP3 (dBm), stretch | at least -14 at tt | -6.56 | | | met, schematic |
+| Figure | Limit | tt | ss | ff | Status | Worst crossing |
+|---|---|---|---|---|---|---|
+| Maximum gain, 2.40-2.48 GHz (dB) | at least 8 | 18.99 | 18.76 | 18.05 | met, extracted core | 13.08 (fs, 1.71 V, 85 C) |
+| RMS phase error (deg) | at most 8 | 0.59 | 0.77 | 1.31 | met, extracted core | 1.78 |
+| RMS phase error, 30 mismatch samples at tt (deg) | at most 8 | 0.90 worst | | | met, extracted core | |
+| RMS gain error (dB) | at most 1.2 | 0.28 | 0.32 | 0.31 | met, extracted core | 0.36 |
+| Gain control range (dB) | at least 10 | 12.72 | 12.80 | 12.61 | met, extracted core | 12.41 |
+| Input 1 dB compression (dBm) | at least -24 | -17.72 | -20.11 | -16.07 | met, extracted core | -20.09 |
+| Noise figure at 2.44 GHz (dB) | at most 8 | 7.39 | 6.91 | 7.80 | met, extracted core | 9.32 (fs, 1.71 V, 85 C), over 8 at 5 of 9 |
+| Supply power (mW) | at most 45 at tt | 43.3 | 28.4 | 63.4 | met, extracted core | 61.3 (tt, 85 C) |
+| Settings in place, whole chain | 16 | 16 | 16 | 16 | met, extracted core | 16 |
+| LNA modulus margin | at least 0.5 | 0.920 | 0.925 | 0.916 | met, extracted core | 0.909 |
+| Bias start-up ratio, 10 ns and 10 us ramps | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | met, schematic | 1.000 |
+| Settling after a code change, gain and phase against ac (dB, deg) | at most 0.2 and 2 at tt | 0.105, 0.082 | | | met, extracted core | 0.40, 0.27 (fs, 1.71 V, 85 C), over 0.2 dB at 2 of 9 |
+| S11 (dB), stretch | at most -9 | -7.05 | -5.89 | -8.26 | missed, extracted core | -5.42 |
+| IIP3 (dBm), stretch | at least -14 at tt | -7.71 | | | met, extracted core | |
+| VM core gain, I code 15 (dB), own row of the drawn core | at least 2.5 | 3.49 | 3.21 | 3.78 | met, extracted | |
 
-The model agreement row has no figure yet, because the Verilog-A model is not built. Open items are listed in `signoff/pending`.
+The supply power is stated at ss and ff from the same netlists for the record, and only tt is bound. The largest is 63.4 mW at ff, because the constant-gm bias raises every current where the resistors are low and the devices hot. A setting settles within 10 ns of a code change at tt: every setting of the settling bench is within 0.105 dB and 0.082 degrees of its ac value 10 ns after a change of 11 to 19 conducting units, and the slowest settles in 9.5 ns (`runs/signoff.md`). At the slow and hot crossing the slowest setting needs 14.5 ns, and at fs, 1.71 V, 85 C, res low 18.6 ns. The drawn VM core is 15,302 um2, with no DRC error and an LVS match (`signoff run signoff/hoyvec_vm.toml`, SIGNOFF PASS).
+
+The model agreement row has no figure yet, because the Verilog-A model is not built. S11 was given up for the noise figure. Outside the locked corners the noise figure misses 8 dB at five crossings of 85 C, and the settling figure misses 0.2 dB at two of them. Open items are listed in `signoff/pending`.
 
 ## 2. Use
 
 Two commands cover normal work:
 
 - `make sim` runs the whole chain at typical and prints the gain and phase of every setting, from the ac and chain benches.
-- `make test` is the check that CI runs. It runs the measurement tests, then `signoff run signoff/hoyvec.toml` in full, then prints `signoff/pending`.
+- `make test` is the check that CI runs. It runs the measurement tests, builds the VM core's layout and extraction, then runs `signoff run` in full on `signoff/hoyvec.toml` (the chain) and `signoff/hoyvec_vm.toml` (the drawn VM core), then prints `signoff/pending`.
 
-The project needs `signoff`, the sign-off tool of this design flow, together with ngspice 45, Tcl 8.6 with tcllib, and the SKY130 kit under `$PDK_ROOT`. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. One bench at one corner runs with `signoff sim signoff/hoyvec.toml BENCH --corner tt`.
+Longer runs are make targets whose results are recorded: `make record` writes `runs/signoff.md`, `make crossings` writes `runs/crossings.md` (`JOBS` sets its cores), and `make plots` redraws `doc/hoyvec_vm_layout.png`.
+
+The project needs `signoff`, the sign-off tool of this design flow, together with ngspice 45, Magic, Tcl 8.6 with tcllib, and the SKY130 kit under `$PDK_ROOT`. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. One bench at one corner runs with `signoff sim signoff/hoyvec.toml BENCH --corner tt`.
 
 ## 3. Pins
 
@@ -79,9 +85,10 @@ The repository is organised as follows.
 | Folder | Contents |
 |---|---|
 | `circuits/` | one hand-written SPICE subcircuit a block, and the top level |
-| `benches/` | ngspice decks and command benches, named as their bench, with the shared fixture and the pin-sequence generator |
+| `benches/` | ngspice decks and command benches, named as their bench, with the shared fixture, the pin-sequence generator and the scripts that record long runs |
 | `measure/` | Tcl measurements: raw-file reader, sine fits, figures and the bench scripts |
-| `signoff/` | sign-off configuration, the copy of the locked limits, and the pending list |
+| `layout/` | Magic Tcl scripts that draw and extract the VM core, and the layout picture script |
+| `signoff/` | sign-off configurations, the copy of the locked limits, and the pending list |
 | `tests/` | measurement tests, their cases, and the planted faults |
-| `doc/` | design review and design notes |
-| `runs/` | recorded results of sign-off runs |
+| `doc/` | design review, design notes and the picture of the drawn VM core |
+| `runs/` | recorded sign-off runs, crossed corners and noise attempts |

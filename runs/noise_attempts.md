@@ -69,4 +69,4 @@ The third attempt is in the LNA (commit 757f45a). The feedback resistor went fro
 | ss | 0.85 | 0.72 | 1.69 | 0.55 | 6.91 |
 | ff | 1.28 | 0.98 | 1.86 | 0.69 | 7.80 |
 
-Figures it moved, tt, ss and ff, extracted: maximum gain 18.99 dB at tt and 18.05 dB at ff; IP1dB -20.11 dBm at ss; S11 -7.05, -5.89 and -8.26 dB; supply power 43.3 mW at tt. The row is met at every locked corner with 0.20 dB of margin at ff. The 7.5 dB target at ff is missed by 0.30 dB. The crossings are recorded in `runs/crossings.md`.
+Figures it moved, tt, ss and ff, extracted: maximum gain 18.99 dB at tt and 18.05 dB at ff; IP1dB -20.11 dBm at ss; S11 -7.05, -5.89 and -8.26 dB; supply power 43.3 mW at tt. The row is met at every locked corner with 0.20 dB of margin at ff. The 7.5 dB target at ff is missed by 0.30 dB. At the crossings (`runs/crossings.md`, extracted core) the noise figure is 5.70 to 9.32 dB, over 8 dB at five of the nine, all at 85 C.
