@@ -141,7 +141,9 @@ startup        6         0.8 to 2.8     10
 The chain's runs took 26 core-minutes of analysis in all. The whole
 ``signoff run`` of both configurations took 593 s of wall time on eight
 cores, of which the drawn core's DRC, LVS, extraction, gain row and layout
-fault took about 2 minutes.
+fault took about 2 minutes. ``.ci/run`` on a clean clone, with the layout
+and extraction built from source, took 9 min 43 s of wall time and 29
+CPU-minutes on eight cores, which is about 15 minutes on two.
 
 3. Second review
 ----------------
