@@ -5,26 +5,8 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 
-proc fail {message} {
-    puts stderr "crossings: $message"
-    exit 1
-}
-
-proc read_text {path} {
-    if {![file readable $path]} {
-        fail "cannot read $path"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc write_text {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
+source [file join $root benches recording.tcl]
+namespace import recording::*
 
 # ---------------------------------------------------------------------------
 # Crossings and benches
@@ -91,11 +73,7 @@ write_text $scratch/hoyvec.toml $config
 # Run
 # ---------------------------------------------------------------------------
 
-set commit [exec git rev-parse --short HEAD]
-if {[exec git status --porcelain --untracked-files=no] ne ""} {
-    append commit " with uncommitted changes"
-}
-set date [clock format [clock seconds] -format %Y-%m-%d -gmt 1]
+lassign [stamp] commit date
 
 set out $scratch/out
 

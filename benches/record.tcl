@@ -7,20 +7,8 @@ package require json
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 
-proc fail {message} {
-    puts stderr "record: $message"
-    exit 1
-}
-
-proc read_text {path} {
-    if {![file readable $path]} {
-        fail "cannot read $path"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return [string trimright $text]
-}
+source [file join $root benches recording.tcl]
+namespace import recording::*
 
 # ---------------------------------------------------------------------------
 # Configurations
@@ -37,11 +25,7 @@ if {$configs eq {}} {
     fail "no configuration in signoff/"
 }
 
-set commit [exec git rev-parse --short HEAD]
-if {[exec git status --porcelain --untracked-files=no] ne ""} {
-    append commit " with uncommitted changes"
-}
-set date [clock format [clock seconds] -format %Y-%m-%d -gmt 1]
+lassign [stamp] commit date
 
 # ---------------------------------------------------------------------------
 # Sections
@@ -51,7 +35,7 @@ set sections {}
 foreach config $configs {
     set name [file rootname [file tail $config]]
     set folder build/signoff/$name
-    set report [json::json2dict [read_text $folder/report.json]]
+    set report [json::json2dict [string trimright [read_text $folder/report.json]]]
     if {![dict exists $report verdict]} {
         fail "$folder/report.json holds no verdict"
     }
@@ -60,12 +44,12 @@ foreach config $configs {
 
 `signoff run $config` ended with SIGNOFF [dict get $report verdict].
 
-[read_text $folder/spec/table.md]
+[string trimright [read_text $folder/spec/table.md]]
 
 Values at each corner and sample:
 
 ```
-[read_text $folder/spec/values.csv]
+[string trimright [read_text $folder/spec/values.csv]]
 ```
 "
 }
