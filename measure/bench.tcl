@@ -98,3 +98,22 @@ proc bench::gain_phase {transient frequency from to} {
         phase [figures::wrap [expr {[dict get $output phase] - [dict get $source phase]}]] \
         emf   $amplitude]
 }
+
+# Time from begin after which every one-cycle fit within the slot stays
+# inside the gain and phase bands around reference. A slot still outside in
+# its last cycle reports the end of that cycle.
+proc bench::settling_time {transient frequency begin slot reference gain_band phase_band} {
+    set period [expr {1.0 / $frequency}]
+    set cycles [expr {int(floor($slot * $frequency + 1e-6))}]
+    set time 0.0
+    for {set cycle 0} {$cycle < $cycles} {incr cycle} {
+        set from [expr {$begin + $cycle * $period}]
+        set fit [gain_phase $transient $frequency $from [expr {$from + $period}]]
+        set gain_error  [expr {[dict get $fit gain] - [dict get $reference gain]}]
+        set phase_error [figures::wrap [expr {[dict get $fit phase] - [dict get $reference phase]}]]
+        if {abs($gain_error) > $gain_band || abs($phase_error) > $phase_band} {
+            set time [expr {($cycle + 1) * $period}]
+        }
+    }
+    return $time
+}

@@ -13,19 +13,7 @@ namespace eval chain {}
 # Time from the slot start after which every one-cycle fit stays within
 # 0.5 dB and 5 degrees of the window fit.
 proc chain::settling {transient frequency start slot settled} {
-    set period [expr {1.0 / $frequency}]
-    set cycles [expr {int(floor($slot * $frequency + 1e-6))}]
-    set time 0.0
-    for {set cycle 0} {$cycle < $cycles} {incr cycle} {
-        set from [expr {$start + $cycle * $period}]
-        set fit [bench::gain_phase $transient $frequency $from [expr {$from + $period}]]
-        set gain_step  [expr {abs([dict get $fit gain] - [dict get $settled gain])}]
-        set phase_step [expr {abs([figures::wrap [expr {[dict get $fit phase] - [dict get $settled phase]}]])}]
-        if {$gain_step > 0.5 || $phase_step > 5} {
-            set time [expr {($cycle + 1) * $period}]
-        }
-    }
-    return $time
+    return [bench::settling_time $transient $frequency $start $slot $settled 0.5 5]
 }
 
 # ---------------------------------------------------------------------------

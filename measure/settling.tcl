@@ -87,22 +87,12 @@ proc settling::errors {fit reference} {
 }
 
 # Time after the change beyond which every one-cycle fit lies inside the
-# bands. A slot still outside in its last cycle reports the end of that cycle.
+# bands.
 proc settling::settling_time {transient frequency begin slot reference} {
     variable gain_band
     variable phase_band
-    set period [expr {1.0 / $frequency}]
-    set cycles [expr {int(floor($slot * $frequency + 1e-6))}]
-    set time 0.0
-    for {set cycle 0} {$cycle < $cycles} {incr cycle} {
-        set from [expr {$begin + $cycle * $period}]
-        set fit [bench::gain_phase $transient $frequency $from [expr {$from + $period}]]
-        lassign [errors $fit $reference] gain_error phase_error
-        if {abs($gain_error) > $gain_band || abs($phase_error) > $phase_band} {
-            set time [expr {($cycle + 1) * $period}]
-        }
-    }
-    return $time
+    return [bench::settling_time $transient $frequency $begin $slot $reference \
+        $gain_band $phase_band]
 }
 
 # ---------------------------------------------------------------------------
