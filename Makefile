@@ -9,9 +9,9 @@ SLOT_NS := 14
 SETTLING_SLOT_NS := 40
 SETTLING_ORDER   := 0 9 1 10 2 11 3 12 4 13 5 14 6 15 7 8 0
 
-.PHONY: all pins layout extract plots sim test test-measure signoff crossings record
+.PHONY: all pins model layout extract plots sim test test-measure signoff crossings record sweep band
 
-all: pins
+all: pins model
 
 # ---------------------------------------------------------------------------
 # Generated bench parts
@@ -28,6 +28,18 @@ benches/compression_pins.inc: benches/pins.tcl
 # every step changes the conducting current by 11 to 19 units
 benches/settling_pins.inc: benches/pins.tcl
 	tclsh benches/pins.tcl $(SETTLING_SLOT_NS) $(SETTLING_ORDER) > $@
+
+# ---------------------------------------------------------------------------
+# Behavioural model
+# ---------------------------------------------------------------------------
+
+OSDI := build/model/hoyvec.osdi
+
+model: $(OSDI)
+
+$(OSDI): model/hoyvec.va
+	mkdir -p $(dir $@)
+	openvaf $< -o $@
 
 # ---------------------------------------------------------------------------
 # Layout
@@ -54,11 +66,9 @@ $(EXTRACTED): layout/extract.tcl build/layout/hoyvec_vm.gds circuits/hoyvec_vm.s
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl
 	test -s $@
 
-# picture of the drawn core, not run in CI
-plots: doc/hoyvec_vm_layout.png
-
-doc/hoyvec_vm_layout.png: layout/plot.py build/layout/hoyvec_vm.gds
-	$(PYTHON_EXE) layout/plot.py build/layout/hoyvec_vm.gds $@
+# datasheet plots from the recorded runs and the drawn core, not run in CI
+plots: layout
+	tclsh doc/plots.tcl
 
 # ---------------------------------------------------------------------------
 # Whole chain at typical
@@ -68,7 +78,7 @@ AC_LOG    := build/signoff/hoyvec.sim.ac/spec/ac/tt/post.log
 CHAIN_LOG := build/signoff/hoyvec.sim.chain/spec/chain/tt/post.log
 
 # gain (dB) and phase (deg) of each state at 2.44 GHz, small-signal and in the transient
-sim: pins layout extract
+sim: pins model layout extract
 	signoff sim signoff/hoyvec.toml ac --corner tt --samples 0
 	signoff sim signoff/hoyvec.toml chain --corner tt --samples 0
 	@awk -F' = ' ' \
@@ -87,11 +97,11 @@ sim: pins layout extract
 # Checks
 # ---------------------------------------------------------------------------
 
-test-measure:
+test-measure: model
 	tclsh tests/all.tcl
 
 # signoff exits 0 on PASS and OPEN, 1 on FAIL, 2 on ERROR
-signoff: pins layout extract
+signoff: pins model layout extract
 	@for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
 	    signoff run $$config || exit 1; \
@@ -116,3 +126,22 @@ record:
 	@start=$$(date +%s); \
 	$(MAKE) --no-print-directory signoff || exit 1; \
 	tclsh benches/record.tcl runs/signoff.md $$(( $$(date +%s) - start ))
+
+# ---------------------------------------------------------------------------
+# Model sweep and band curves, run by hand and recorded in runs/
+# ---------------------------------------------------------------------------
+
+SWEEP_OUT := build/sweep
+BAND_OUT  := build/band
+
+# every signed weight pair on the model, fitted at tt
+sweep: pins model layout extract
+	rm -rf $(SWEEP_OUT)
+	signoff sim signoff/hoyvec.toml model --corner tt --out $(SWEEP_OUT)/fit
+	tclsh benches/sweep.tcl $(SWEEP_OUT)/fit/spec/model/tt $(SWEEP_OUT)/run runs/sweep.csv runs/sweep.md
+
+# gain and phase of the 16 settings across the band at tt, ss and ff
+band: pins model layout extract
+	rm -rf $(BAND_OUT)
+	signoff sim signoff/hoyvec.toml ac --corner tt,ss,ff -j 3 --samples 0 --out $(BAND_OUT)
+	tclsh benches/band.tcl $(BAND_OUT)/spec/ac runs/band.csv
