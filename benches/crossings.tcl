@@ -85,8 +85,8 @@ if {[info exists ::env(JOBS)]} {
 set commands [list "signoff sim $scratch/hoyvec.toml [join $benches] --corner [join $names ,] -j $jobs --samples 0 --out $out"]
 lappend commands "signoff sim $scratch/hoyvec.toml $schematic --corner [join $names ,] -j $jobs --samples 0 --schematic --out $scratch/$schematic"
 
-# the power row holds at tt alone, so ss and ff are run here for the record
-lappend commands "signoff sim $scratch/hoyvec.toml power --corner tt,ss,ff -j $jobs --samples 0 --out $scratch/power_locked"
+# the power and settling rows hold at tt alone, so ss and ff are run here for the record
+lappend commands "signoff sim $scratch/hoyvec.toml power settling --corner tt,ss,ff -j $jobs --samples 0 --out $scratch/locked"
 foreach name $names {
     lappend commands "signoff sim $scratch/hoyvec.toml $single --corner $name --samples 0 --out $scratch/${single}_$name"
 }
@@ -145,7 +145,7 @@ Each crossing below lies inside the specification's supply range of 1.71 to 1.89
 
 ## 2. Run
 
-The benches were run with the commands below, without mismatch samples, on at most $jobs cores. The supply power is also run at the locked corners, because its row holds at tt alone. The VM operating-point bench vm_op runs on the schematic, because it probes devices by their schematic names. The filter-only bench ppf_load runs once a crossing, because signoff refuses a deck that never uses the supply at several corners of different supply. The whole run took [format %.0f $wall] s of wall time and [format %.0f $cpu] s of CPU time. The commands exited with [join $statuses {, }] in turn, where 1 means that a row was missed or could not be measured.
+The benches were run with the commands below, without mismatch samples, on at most $jobs cores. The supply power and the settling bench are also run at the locked corners, because their rows hold at tt alone. The VM operating-point bench vm_op runs on the schematic, because it probes devices by their schematic names. The filter-only bench ppf_load runs once a crossing, because signoff refuses a deck that never uses the supply at several corners of different supply. The whole run took [format %.0f $wall] s of wall time and [format %.0f $cpu] s of CPU time. The commands exited with [join $statuses {, }] in turn, where 1 means that a row was missed or could not be measured.
 
 ```
 [join $commands \n]

@@ -55,6 +55,59 @@ Values at each corner and sample:
 }
 
 # ---------------------------------------------------------------------------
+# Model fit at each corner
+# ---------------------------------------------------------------------------
+
+# The model bench leaves its card and its printed figures in each corner's
+# folder, and only phase_agreement_deg reaches the values above.
+set corners {tt ss ff}
+set figures {}
+set parameters {}
+foreach corner $corners {
+    set folder build/signoff/hoyvec/spec/model/$corner
+    foreach line [split [read_text $folder/command.log] \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            dict set figures $name $corner $value
+        }
+    }
+    foreach line [split [read_text $folder/hoyvec_fit.mod] \n] {
+        if {[regexp {^\+ (\w+)\s+= (\S+)$} $line -> name value]} {
+            dict set parameters $name $corner $value
+        }
+    }
+}
+if {![dict exists $figures phase_agreement_deg] || [dict size $parameters] == 0} {
+    fail "the model bench left no figures or no card"
+}
+
+proc corner_table {values corners} {
+    set lines [list "| Name | [join $corners { | }] |" "|---|[string repeat ---| [llength $corners]]"]
+    dict for {name row} $values {
+        set cells {}
+        foreach corner $corners {
+            if {![dict exists $row $corner]} {
+                fail "$name has no value at $corner"
+            }
+            lappend cells [dict get $row $corner]
+        }
+        lappend lines "| $name | [join $cells { | }] |"
+    }
+    return [join $lines \n]
+}
+
+append sections "
+## Model fit
+
+The model bench (`benches/model.tcl`) printed the figures below at each corner. Phases and gains are those of the eight max-gain states, relative to state 0 for the phases, from the chain (transistors, VM core extracted) and from the model.
+
+[corner_table $figures $corners]
+
+The model parameters that it fitted are below, as written into each corner's `hoyvec_fit.mod`.
+
+[corner_table $parameters $corners]
+"
+
+# ---------------------------------------------------------------------------
 # Record
 # ---------------------------------------------------------------------------
 

@@ -248,3 +248,52 @@ nodes or held a block alone. Those runs are not recorded.
    This is left as it is until those blocks are drawn, and it is one cause
    of the difference between the VM core's schematic and extracted
    figures.
+
+9. Behavioural model
+--------------------
+
+9.1 Filter output moves with the VGA codes
+   The first fit held the filter's I and Q gains fixed. In a chain run at
+   tt the Q output turned 2.4 degrees and the I/Q relation 7.5 degrees
+   between the loads of states 0, 1 and 2, because a conducting slice
+   loads its gate harder than an off one. The filter gains now carry a
+   load term for the conducting slices of each path, P0 / (1 +
+   load_i*slices_i + load_q*slices_q), fitted from the front-end run at
+   seven code pairs. The LNA's own pull by the same load is folded into
+   it. Agreement is 0.45 degrees at tt.
+
+9.2 VGA paths that share one load
+   A path's gain at code 11 fell 0.15 dB and turned 0.6 degrees when the
+   other path conducted 11 slices too, because every conducting quad loads
+   the shared summing node. The VGA sum is divided by (1 +
+   sum_load*slices) over the slices of both paths. The eighteen VGA points
+   of the back-end run then fit within 0.15% of the largest at tt, ss and
+   ff (fit_residual_vga of the model bench).
+
+9.3 Least squares from tcllib
+   ``math::linearalgebra::leastSquaresSVD`` returned a solution with the
+   wrong sign on bit 0 at ss, leaving a 25% residual on the VGA points and
+   a 2.1 dB gain error, while the same points fitted within 0.07% by the
+   normal equations. The fit now scales each column, forms the normal
+   equations and solves them with pivoting (``solvePGauss``).
+
+9.4 Chained derivatives ring in a transient
+   The first model formed each complex gain as a*x + b*ddt(x)/w0 on the
+   previous block's output, so the output held the fourth derivative of
+   the input. Its compression transient failed with a time step too
+   small under Gear, and under the trapezoidal rule the level steps left
+   a ringing that swamped the output. Every signal now travels with its
+   quadrature, formed once from the input, and a complex gain mixes the
+   two algebraically. Level steps in the model's transient are spread
+   over one carrier cycle.
+
+9.5 Compression referred to the wrong port
+   Each block's 1 dB amplitude is fitted against its own input, but the
+   first model compressed the LNA at its output, about 13 dB higher. Its
+   IP1dB read -21.2 dBm at tt. With the LNA compressed at its input the
+   model gives -17.65, -20.00 and -16.02 dBm at tt, ss and ff against
+   -17.72, -20.11 and -16.07 dBm from the compression bench.
+
+9.6 No analog functions in OpenVAF
+   OpenVAF rejects ``analog function`` blocks, so the compression and the
+   logic levels of the control pins are written as macros.

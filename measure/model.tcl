@@ -282,8 +282,9 @@ proc model::agreement {model transistor} {
 proc model::card {name parameters} {
     set lines [list ".model $name hoyvec_model"]
     dict for {key value} $parameters {
-        if {![string is double -strict $value]} {
-            return -code error "model parameter $key is not a number: \"$value\""
+        if {![string is double -strict $value] || [string match -nocase *inf* $value]
+                || [string match -nocase *nan* $value]} {
+            return -code error "model parameter $key is not a finite number: \"$value\""
         }
         lappend lines [format "+ %-12s = %.6e" $key $value]
     }
