@@ -110,6 +110,15 @@ proc envelope {name small large slot} {
     return "V$name $name 0 PWL(0 $small $slot $small $edge $large [expr {2 * $slot}] $large)"
 }
 
+proc control {experiments} {
+    return ".control
+set appendwrite
+[join $experiments \n]
+rusage time
+quit
+.endc"
+}
+
 proc mixer_load {positive negative} {
     return "XCLP   $positive 0  sky130_fd_pr__cap_mim_m3_1  w=6.92 l=6.92
 XCLN   $negative 0  sky130_fd_pr__cap_mim_m3_1  w=6.92 l=6.92
@@ -184,15 +193,14 @@ proc level_windows {} {
         [expr {2 * $slot - $window}] [expr {2 * $slot}]]
 }
 
-set top_wire_loads "
-* wire loads of the top level
-CWL1   LNA_P   0  10f
+# wire loads of the top level, on the filter's nets and on the others
+set filter_wire_loads "CWL1   LNA_P   0  10f
 CWL2   LNA_N   0  10f
 CWI1   IP      0  10f
 CWI2   IN      0  10f
 CWQ1   QP      0  10f
-CWQ2   QN      0  10f
-CWS1   SUMP    0  10f
+CWQ2   QN      0  10f"
+set other_wire_loads "CWS1   SUMP    0  10f
 CWS2   SUMN    0  10f
 CWB1   IB_LNA  0  20f
 CWB2   IB_VM   0  20f
@@ -240,16 +248,14 @@ XPPF   0 LNA_P LNA_N IP IN QP QN VCM_VM  hoyvec_ppf
 XVM    VDD_REST 0 IP IN QP QN SUMP SUMN [pin_ports] IB_VM  hoyvec_vm
 XOUT   VDD_REST 0 SUMP SUMN outp outn IB_OUT VCM_OUT  hoyvec_out
 [mixer_load outp outn]
-$top_wire_loads
+
+* wire loads of the top level
+$filter_wire_loads
+$other_wire_loads
 
 [pins 1]
 
-.control
-set appendwrite
-[join $experiments \n]
-rusage time
-quit
-.endc
+[control $experiments]
 
 .end"
 
@@ -335,22 +341,11 @@ IINJP  0  outp  dc 0 ac 0
 IINJN  0  outn  dc 0 ac 0 180
 
 * wire loads of the top level
-CWS1   SUMP    0  10f
-CWS2   SUMN    0  10f
-CWB1   IB_LNA  0  20f
-CWB2   IB_VM   0  20f
-CWB3   IB_OUT  0  20f
-CWB4   VCM_VM  0  20f
-CWB5   VCM_OUT 0  20f
+$other_wire_loads
 
 [pins 1]
 
-.control
-set appendwrite
-[join $experiments \n]
-rusage time
-quit
-.endc
+[control $experiments]
 
 .end"
 
@@ -489,13 +484,7 @@ set experiments {}
 foreach state $states {
     lappend experiments [code_alters {*}$state $vdd] "ac lin 1 $carrier $carrier" "write states.raw v(emf) v(outp) v(outn)"
 }
-set control "
-.control
-set appendwrite
-[join $experiments \n]
-rusage time
-quit
-.endc"
+set control [control $experiments]
 
 # The model's own compression, in states 0 and 1, at the levels of the
 # compression bench: -40 to -6 dBm available, five cycles a level. Levels
@@ -513,13 +502,7 @@ foreach state {{15 0} {11 11}} {
     lappend model_experiments [code_alters {*}$state $vdd] \
         "tran 2p [expr {[llength $levels] * $level_slot}]" "write compression.raw v(emf) v(outp) v(outn)"
 }
-set model_control "
-.control
-set appendwrite
-[join $model_experiments \n]
-rusage time
-quit
-.endc"
+set model_control [control $model_experiments]
 
 set source "VENV   envelope 0  PWL($points)
 BEMF   tone 0  V = v(envelope) * sin(2 * pi * $carrier * time)

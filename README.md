@@ -12,40 +12,43 @@ BIAS (beta multiplier and start-up) --> reference currents and common-mode volta
 
 ## 1. Results
 
-The table below is from the signoff run recorded in `runs/signoff.md` (2026-12-20) at the corners tt (1.8 V, 27 C), ss (1.71 V, -40 C, res and cap high) and ff (1.89 V, 85 C, res and cap low). The VM core is simulated from its extracted layout (capacitance only) and the other blocks from their schematic netlists, which is what "extracted core" means below. signoff's own table calls these figures schematic, because four of the five blocks are not drawn. No figure is from the model. The last column gives the worst value over the nine crossings recorded in `runs/crossings.md` (supply 1.71 to 1.89 V, -40 to 85 C, res and cap high or low, sf and fs), on the same netlists.
+The table below is from the signoff run recorded in `runs/signoff.md` at the corners tt (1.8 V, 27 C), ss (1.71 V, -40 C, res and cap high) and ff (1.89 V, 85 C, res and cap low). The source column says what each figure was simulated on. "Extracted core" means that the VM core is simulated from its extracted layout (capacitance only) and the other blocks from their schematic netlists. signoff's own table calls these figures schematic, because four of the five blocks are not drawn. "Model" means the Verilog-A model, fitted at each corner from block runs. The last column gives the worst value over the nine crossings recorded in `runs/crossings.md` (supply 1.71 to 1.89 V, -40 to 85 C, res and cap high or low, sf and fs), on the same netlists.
 
-| Figure | Limit | tt | ss | ff | Status | Worst crossing |
-|---|---|---|---|---|---|---|
-| Maximum gain, 2.40-2.48 GHz (dB) | at least 8 | 18.99 | 18.76 | 18.05 | met, extracted core | 13.08 (fs, 1.71 V, 85 C) |
-| RMS phase error (deg) | at most 8 | 0.59 | 0.77 | 1.31 | met, extracted core | 1.78 |
-| RMS phase error, 30 mismatch samples at tt (deg) | at most 8 | 0.90 worst | | | met, extracted core | |
-| RMS gain error (dB) | at most 1.2 | 0.28 | 0.32 | 0.31 | met, extracted core | 0.36 |
-| Gain control range (dB) | at least 10 | 12.72 | 12.80 | 12.61 | met, extracted core | 12.41 |
-| Input 1 dB compression (dBm) | at least -24 | -17.72 | -20.11 | -16.07 | met, extracted core | -20.09 |
-| Noise figure at 2.44 GHz (dB) | at most 8 | 7.39 | 6.91 | 7.80 | met, extracted core | 9.32 (fs, 1.71 V, 85 C), over 8 at 5 of 9 |
-| Supply power (mW) | at most 45 at tt | 43.3 | 28.4 | 63.4 | met, extracted core | 61.3 (tt, 85 C) |
-| Settings in place, whole chain | 16 | 16 | 16 | 16 | met, extracted core | 16 |
-| LNA modulus margin | at least 0.5 | 0.920 | 0.925 | 0.916 | met, extracted core | 0.909 |
-| Bias start-up ratio, 10 ns and 10 us ramps | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | met, schematic | 1.000 |
-| Settling after a code change, gain and phase against ac (dB, deg) | at most 0.2 and 2 at tt | 0.105, 0.082 | | | met, extracted core | 0.40, 0.27 (fs, 1.71 V, 85 C), over 0.2 dB at 2 of 9 |
-| S11 (dB), stretch | at most -9 | -7.05 | -5.89 | -8.26 | missed, extracted core | -5.42 |
-| IIP3 (dBm), stretch | at least -14 at tt | -7.71 | | | met, extracted core | |
-| VM core gain, I code 15 (dB), own row of the drawn core | at least 2.5 | 3.49 | 3.21 | 3.78 | met, extracted | |
+| Figure | Limit | tt | ss | ff | Status | Source | Worst crossing |
+|---|---|---|---|---|---|---|---|
+| Maximum gain, 2.40-2.48 GHz (dB) | at least 8 | 18.99 | 18.76 | 18.05 | met | extracted core, `runs/signoff.md` | 13.08 (fs, 1.71 V, 85 C) |
+| RMS phase error (deg) | at most 8 | 0.59 | 0.77 | 1.31 | met | extracted core, `runs/signoff.md` | 1.78 |
+| RMS phase error, 30 mismatch samples at tt (deg) | at most 8 | 0.90 worst |  |  | met | extracted core, `runs/signoff.md` |  |
+| RMS gain error (dB) | at most 1.2 | 0.28 | 0.32 | 0.31 | met | extracted core, `runs/signoff.md` | 0.36 |
+| Gain control range (dB) | at least 10 | 12.72 | 12.80 | 12.61 | met | extracted core, `runs/signoff.md` | 12.41 |
+| Input 1 dB compression (dBm) | at least -24 | -17.72 | -20.11 | -16.07 | met | extracted core, `runs/signoff.md` | -20.09 |
+| Noise figure at 2.44 GHz (dB) | at most 8 | 7.39 | 6.91 | 7.80 | met | extracted core, `runs/signoff.md` | 9.32 (fs, 1.71 V, 85 C), over 8 at 5 of 9 |
+| Supply power (mW) | at most 45 at tt | 43.3 | 28.4 | 63.4 | met | extracted core, `runs/signoff.md` (tt) and `runs/crossings.md` (ss, ff) | 61.3 (tt, 85 C) |
+| Settings in place, whole chain | 16 | 16 | 16 | 16 | met | extracted core, `runs/signoff.md` | 16 |
+| LNA modulus margin | at least 0.5 | 0.920 | 0.925 | 0.916 | met | extracted core, `runs/signoff.md` | 0.909 |
+| Bias start-up ratio, 10 ns and 10 us ramps | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | met | schematic, `runs/signoff.md` | 1.000 |
+| Model agreement, per-state phase (deg) | at most 3 | 0.45 | 0.30 | 0.58 | met | model against extracted core, `runs/signoff.md` | |
+| Settling after a code change, gain and phase against ac (dB, deg) | at most 0.2 and 2 at tt | 0.105, 0.082 |  |  | met | extracted core, `runs/signoff.md` | 0.40, 0.27 (fs, 1.71 V, 85 C), over 0.2 dB at 2 of 9 |
+| S11 (dB), stretch | at most -9 | -7.05 | -5.89 | -8.26 | missed | extracted core, `runs/signoff.md` | -5.42 |
+| IIP3 (dBm), stretch | at least -14 at tt | -7.71 |  |  | met | extracted core, `runs/signoff.md` |  |
+| VM core gain, I code 15 (dB), own row of the drawn core | at least 2.5 | 3.49 | 3.21 | 3.78 | met | extracted layout, `runs/signoff.md` |  |
 
 The supply power is stated at ss and ff from the same netlists for the record, and only tt is bound. The largest is 63.4 mW at ff, because the constant-gm bias raises every current where the resistors are low and the devices hot. A setting settles within 10 ns of a code change at tt: every setting of the settling bench is within 0.105 dB and 0.082 degrees of its ac value 10 ns after a change of 11 to 19 conducting units, and the slowest settles in 9.5 ns (`runs/signoff.md`). At the slow and hot crossing the slowest setting needs 14.5 ns, and at fs, 1.71 V, 85 C, res low 18.6 ns. The drawn VM core is 15,302 um2, with no DRC error and an LVS match (`signoff run signoff/hoyvec_vm.toml`, SIGNOFF PASS).
 
-The model agreement row has no figure yet, because the Verilog-A model is not built. S11 was given up for the noise figure. Outside the locked corners the noise figure misses 8 dB at five crossings of 85 C, and the settling figure misses 0.2 dB at two of them. Open items are listed in `signoff/pending`.
+The model agrees with the transistors within 0.6 degrees of per-state phase and 0.06 dB of gain at every corner, and its input 1 dB compression point lies within 0.1 dB of the compression bench's. The planted Q-polarity fault turns the agreement to 178 degrees. S11 was given up for the noise figure. Outside the locked corners the noise figure misses 8 dB at five crossings of 85 C, and the settling figure misses 0.2 dB at two of them. Open items are listed in `signoff/pending`.
 
 ## 2. Use
 
 Two commands cover normal work:
 
 - `make sim` runs the whole chain at typical and prints the gain and phase of every setting, from the ac and chain benches.
-- `make test` is the check that CI runs. It runs the measurement tests, builds the VM core's layout and extraction, then runs `signoff run` in full on `signoff/hoyvec.toml` (the chain) and `signoff/hoyvec_vm.toml` (the drawn VM core), then prints `signoff/pending`.
+- `make test` is the check that CI runs. It builds the Verilog-A model, runs the measurement tests, builds the VM core's layout and extraction, then runs `signoff run` in full on `signoff/hoyvec.toml` (the chain and the model) and `signoff/hoyvec_vm.toml` (the drawn VM core), then prints `signoff/pending`.
 
-Longer runs are make targets whose results are recorded: `make record` writes `runs/signoff.md`, `make crossings` writes `runs/crossings.md` (`JOBS` sets its cores), and `make plots` redraws `doc/hoyvec_vm_layout.png`.
+Longer runs are make targets whose results are recorded: `make record` writes `runs/signoff.md`, `make crossings` writes `runs/crossings.md` (`JOBS` sets its cores), `make sweep` runs the 961 signed weight pairs on the model fitted at tt into `runs/sweep.csv` and `runs/sweep.md`, `make band` writes the gain and phase of every setting across the band at tt, ss and ff into `runs/band.csv`, and `make plots` draws the datasheet's figures from those records and the drawn layout. The datasheet is `doc/datasheet.rst`.
 
-The project needs `signoff`, the sign-off tool of this design flow, together with ngspice 45, Magic, Tcl 8.6 with tcllib, and the SKY130 kit under `$PDK_ROOT`. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. One bench at one corner runs with `signoff sim signoff/hoyvec.toml BENCH --corner tt`.
+The model (`model/hoyvec.va`, module `hoyvec_model`, with the pins of `hoyvec`) is compiled by `make model` into `build/model/hoyvec.osdi`. The model bench writes its fitted card, `hoyvec_fit.mod`, into each corner's run folder.
+
+The project needs `signoff`, the sign-off tool of this design flow, together with ngspice 45, OpenVAF, Magic, Tcl 8.6 with tcllib, and the SKY130 kit under `$PDK_ROOT`. `make plots` also needs gnuplot from Debian's gnuplot-nox, which it installs when it is missing, and KLayout's Python module under `$PYTHON_EXE`. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. One bench at one corner runs with `signoff sim signoff/hoyvec.toml BENCH --corner tt`.
 
 ## 3. Pins
 
@@ -86,9 +89,10 @@ The repository is organised as follows.
 |---|---|
 | `circuits/` | one hand-written SPICE subcircuit a block, and the top level |
 | `benches/` | ngspice decks and command benches, named as their bench, with the shared fixture, the pin-sequence generator and the scripts that record long runs |
-| `measure/` | Tcl measurements: raw-file reader, sine fits, figures and the bench scripts |
+| `measure/` | Tcl measurements: raw-file reader, sine fits, figures, the model fit and the bench scripts |
+| `model/` | the Verilog-A behavioural model |
 | `layout/` | Magic Tcl scripts that draw and extract the VM core, and the layout picture script |
 | `signoff/` | sign-off configurations, the copy of the locked limits, and the pending list |
 | `tests/` | measurement tests, their cases, and the planted faults |
-| `doc/` | design review, design notes and the picture of the drawn VM core |
-| `runs/` | recorded sign-off runs, crossed corners and noise attempts |
+| `doc/` | datasheet, design review, design notes, the link-budget and plot scripts, and the plots |
+| `runs/` | recorded sign-off runs, crossed corners, noise attempts, the model sweep and the band curves |
