@@ -61,18 +61,18 @@ degrees. The table below is the one fixed code table, and every figure in
 this datasheet is taken with it, before any per-part calibration. The sign
 pins of a VGA at code 0 keep their previous value.
 
-=====  ===========  ===========  ===========  ===================
-State  Phase (deg)  I (max gain) Q (max gain) I, Q (min gain)
-=====  ===========  ===========  ===========  ===================
-0      0            +15          +0           3, 0
-1      45           +11          +11          2, 2
-2      90           +0           +15          0, 3
-3      135          -11          +11          2, 2
-4      180          -15          +0           3, 0
-5      225          -11          -11          2, 2
-6      270          +0           -15          0, 3
-7      315          +11          -11          2, 2
-=====  ===========  ===========  ===========  ===================
+=====  ===========  ============  ============  ===============
+State  Phase (deg)  I, max gain   Q, max gain   I, Q, min gain
+=====  ===========  ============  ============  ===============
+0      0            +15           +0            3, 0
+1      45           +11           +11           2, 2
+2      90           +0            +15           0, 3
+3      135          -11           +11           2, 2
+4      180          -15           +0            3, 0
+5      225          -11           -11           2, 2
+6      270          +0            -15           0, 3
+7      315          +11           -11           2, 2
+=====  ===========  ============  ============  ===============
 
 4. Electrical characteristics
 -----------------------------
@@ -185,17 +185,17 @@ The characteristics at the three corners are listed below.
      - mW
      - extracted core, ``runs/crossings.md``; min at ss, max at ff
    * - Settling time after a code change, slowest setting
-     - SETTLE_MIN
-     - SETTLE_TYP
-     - SETTLE_MAX
+     - 8.26
+     - 9.50
+     - 10.74
      - ns
-     - extracted core, ``runs/crossings.md``
+     - extracted core, ``runs/crossings.md``; min at ff, max at ss
    * - Gain and phase 10 ns after a code change, against ac
      -
      - 0.105, 0.08
-     - SETTLE_ERROR
+     - 0.157, 0.27
      - dB, deg
-     - extracted core, ``runs/signoff.md`` (tt), ``runs/crossings.md``
+     - extracted core, ``runs/signoff.md`` (tt), ``runs/crossings.md`` (ss, ff)
    * - LNA loop modulus margin, min of \|1 + T\|
      - 0.916
      - 0.920
@@ -380,11 +380,45 @@ specification's limit). The agreement at each corner is listed below, with
 the gain agreement and the model's input compression point beside the
 compression bench's.
 
-AGREEMENT_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 24
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - Phase agreement, largest of the eight states (deg)
+     - 0.45
+     - 0.30
+     - 0.58
+     - at most 3
+   * - Gain agreement, largest of the eight states (dB)
+     - 0.038
+     - 0.027
+     - 0.054
+     -
+   * - Input 1 dB compression, model (dBm)
+     - -17.65
+     - -20.00
+     - -16.02
+     -
+   * - Input 1 dB compression, compression bench (dBm)
+     - -17.72
+     - -20.11
+     - -16.07
+     -
+
+The figures are from ``runs/signoff.md``, whose model section also lists
+the per-state phases and gains of the model and the chain. The model's
+compression point comes from its own transient in states 0 and 1 at the
+compression bench's levels. Each model bench run took 29 to 46 s of
+ngspice analysis, of which the model itself took under a second.
 
 The planted Q-polarity fault, in which the filter's Q outputs reach the VM
-core crossed at the top level, turns the agreement to 178 degrees at tt and
-fails the row, while the block runs cannot see it.
+core crossed at the top level, turns the agreement to 178.0 to 178.2 degrees at
+the three corners and fails the row, while the block runs cannot see it.
 
 6.5 Constellation
 ~~~~~~~~~~~~~~~~~
@@ -435,7 +469,47 @@ on the extracted layout against 2.5 dB. The figure below is made by
 Every row of the specification is met at tt, ss and ff. The figures below
 miss their limit, and stand in ``signoff/pending`` or as stretch rows.
 
-NOT_MET_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 26 12 26 36
+
+   * - Figure
+     - Limit
+     - Best figure
+     - Reason
+   * - Noise figure at 2.44 GHz, at crossings of 85 C
+     - at most 8 dB
+     - 9.32 dB at fs, 1.71 V, 85 C, res low, and over 8 dB at five of the
+       nine crossings (``runs/crossings.md``)
+     - The noise temperature and the bias law raise every noise term when
+       hot, and only 1.7 mW is left at tt to buy it back. Three attempts
+       are recorded in ``runs/noise_attempts.md``. The row is met at tt,
+       ss and ff.
+   * - Gain 10 ns after a code change, at two hot low-supply crossings
+     - at most 0.2 dB
+     - 0.40 dB at fs, 1.71 V, 85 C, res low, and 0.39 dB at ss, 1.71 V,
+       85 C (``runs/crossings.md``), settled in 18.6 and 14.5 ns
+     - The output stage's common mode (VCM_OUT) still takes a kick of
+       about 150 mV when the summing node's level steps. A replica at
+       twice the current gave 0.21 dB for 0.7 mW and was not kept. The
+       row is met at tt, ss and ff.
+   * - S11 across the band (stretch)
+     - at most -9 dB
+     - -7.05 dB at tt, -5.89 dB at ss (``runs/signoff.md``)
+     - The LNA's feedback resistor was raised for the noise figure, which
+       turns the match capacitive.
+   * - I/Q error of the filter alone, a design-review target
+     - 1.5 deg
+     - 1.24 to 3.03 deg over the crossings (``runs/crossings.md``,
+       ppf_load bench, with the gate loads of the first plan)
+     - The filter's poles are set by its MIMs alone and move with the
+       kit's RC corners. The chain's RMS phase error is 1.31 deg at ff
+       and 1.78 deg at its worst crossing, against the specification's
+       8 deg.
+
+The supply power is bound at tt alone (45 mW). It is 63.4 mW at ff and
+61.3 mW at the hot crossing with typical devices, which an array's supply
+must carry.
 
 The PNG figures of this datasheet are made by ``doc/plots.tcl`` (``make
 plots``) from ``runs/band.csv``, ``runs/sweep.csv`` and the drawn layout.

@@ -116,34 +116,37 @@ Each bench's ngspice analysis time was read from its run log (``Total
 analysis time``) in the signoff run recorded in ``runs/signoff.md``, with
 the VM core simulated from its merged-finger extraction and eight runs
 sharing eight cores. The times are listed against the plan's budgets below.
-The compression, chain, iip3 and settling runs are over their budgets,
-because the extracted core adds about 2,000 wiring capacitors to its
-280 devices. On the per-finger netlist
-that signoff extracts by itself (1,471 devices) they ran four to ten times
-longer, and the settling run did not finish in signoff's 30 minutes, so the
-project simulates its own extraction with the fingers of each device merged
-(``layout/extract.tcl``).
+The model bench's time is the sum of its four ngspice runs (front end,
+back end, chain and model), and the model alone takes under a second. The
+compression, chain and settling runs are over their budgets, because the
+extracted core adds about 2,000 wiring capacitors to its 280 devices. On
+the per-finger netlist that signoff extracts by itself (1,471 devices) they
+ran four to ten times longer, and the settling run did not finish in
+signoff's 30 minutes, so the project simulates its own extraction with the
+fingers of each device merged (``layout/extract.tcl``).
 
 =============  ========  =============  =============
 Bench          Runs      Seconds a run  Budget (s)
 =============  ========  =============  =============
-ac             3 + 30    3 to 19        15
-noise          3         0.3 to 1.4     10
-compression    3         128 to 133     60
-power          1         7.9            10
-iip3           1         116            120
-chain          3         142 to 144     90
-settling       1         425            180
-stability      3         3 to 11        10
-startup        6         0.8 to 2.8     10
+ac             3 + 30    2 to 20        15
+noise          3         0.4 to 1.5     10
+compression    3         104 to 108     60
+power          1         8.4            10
+iip3           1         73             120
+chain          3         115 to 122     90
+settling       1         346            180
+stability      3         5 to 11        10
+startup        6         0.7 to 2.3     10
+model          3 + 3     29 to 46       90
 =============  ========  =============  =============
 
-The chain's runs took 26 core-minutes of analysis in all. The whole
-``signoff run`` of both configurations took 593 s of wall time on eight
-cores, of which the drawn core's DRC, LVS, extraction, gain row and layout
-fault took about 2 minutes. ``.ci/run`` on a clean clone, with the layout
-and extraction built from source, took 9 min 43 s of wall time and 29
-CPU-minutes on eight cores, which is about 15 minutes on two.
+The three model runs of the planted Q-polarity fault took 110 s of
+analysis. The chain's runs took 24 core-minutes of analysis in all, and the
+planted faults 2 more. The whole ``signoff run`` of both configurations took
+635 s of wall time on eight cores, of which the drawn core's DRC, LVS,
+extraction, gain row and layout fault took about 2 minutes. ``.ci/run`` on a
+clean clone, with the model, layout and extraction built from source, took
+CI_TIME.
 
 3. Second review
 ----------------

@@ -33,9 +33,9 @@ The table below is from the signoff run recorded in `runs/signoff.md` at the cor
 | IIP3 (dBm), stretch | at least -14 at tt | -7.71 |  |  | met | extracted core, `runs/signoff.md` |  |
 | VM core gain, I code 15 (dB), own row of the drawn core | at least 2.5 | 3.49 | 3.21 | 3.78 | met | extracted layout, `runs/signoff.md` |  |
 
-The supply power is stated at ss and ff from the same netlists for the record, and only tt is bound. The largest is 63.4 mW at ff, because the constant-gm bias raises every current where the resistors are low and the devices hot. A setting settles within 10 ns of a code change at tt: every setting of the settling bench is within 0.105 dB and 0.082 degrees of its ac value 10 ns after a change of 11 to 19 conducting units, and the slowest settles in 9.5 ns (`runs/signoff.md`). At the slow and hot crossing the slowest setting needs 14.5 ns, and at fs, 1.71 V, 85 C, res low 18.6 ns. The drawn VM core is 15,302 um2, with no DRC error and an LVS match (`signoff run signoff/hoyvec_vm.toml`, SIGNOFF PASS).
+The supply power is stated at ss and ff from the same netlists for the record, and only tt is bound. The largest is 63.4 mW at ff, because the constant-gm bias raises every current where the resistors are low and the devices hot. A setting settles within 10 ns of a code change at tt: every setting of the settling bench is within 0.105 dB and 0.082 degrees of its ac value 10 ns after a change of 11 to 19 conducting units, and the slowest settles in 9.5 ns. At ss and ff the slowest settings settle in 10.7 and 8.3 ns, and are within 0.157 dB and 0.27 degrees at 10 ns (`runs/crossings.md`). At the slow and hot crossing the slowest setting needs 14.5 ns, and at fs, 1.71 V, 85 C, res low 18.6 ns. The drawn VM core is 15,302 um2, with no DRC error and an LVS match (`signoff run signoff/hoyvec_vm.toml`, SIGNOFF PASS).
 
-The model agrees with the transistors within 0.6 degrees of per-state phase and 0.06 dB of gain at every corner, and its input 1 dB compression point lies within 0.1 dB of the compression bench's. The planted Q-polarity fault turns the agreement to 178 degrees. S11 was given up for the noise figure. Outside the locked corners the noise figure misses 8 dB at five crossings of 85 C, and the settling figure misses 0.2 dB at two of them. Open items are listed in `signoff/pending`.
+`signoff run` ends with SIGNOFF PASS on both configurations. The model agrees with the transistors within 0.6 degrees of per-state phase and 0.06 dB of gain at every corner, and its input 1 dB compression point lies within 0.12 dB of the compression bench's (`runs/signoff.md`). The planted Q-polarity fault turns the agreement to 178 degrees at every corner, and the row catches it. S11 was given up for the noise figure. Outside the locked corners the noise figure misses 8 dB at five crossings of 85 C, and the settling figure misses 0.2 dB at two of them. Open items are listed in `signoff/pending`.
 
 ## 2. Use
 
