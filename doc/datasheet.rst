@@ -328,16 +328,16 @@ so the top level's wiring is seen only by the chain run.
 
 * The front-end run drives the LNA from the 100 ohm source, loaded by the
   filter, the VM core, the output stage and the mixer input. It gives the
-  input admittance and the LNA gain at codes 0 and 0, the filter's gains
+  input admittance and the LNA gain with both codes at 0, the filter's gains
   and load terms at seven code pairs, and the LNA's compression from a
   transient at -42 and -22 dBm available.
 * The back-end run drives the VM core at its gates from VCM_VM, loaded by
   the output stage and the mixer input. It gives the bit gains and the sum
   load from 18 code pairs, the output stage's Norton form from its loaded
-  gain and a current injection at the output, the supply current at codes
-  0 and 30 slices, and the compression of the VGA pairs and of the output
-  stage from a transient at the gate level that the front end gives at
-  -22 dBm.
+  gain and a current injection at the output, the supply current with no
+  slice and with all 30 slices conducting, and the compression of the VGA
+  pairs and of the output stage from a transient at the gate level that
+  the front end gives at -22 dBm.
 
 The fit is linear least squares in complex numbers (``measure/model.tcl``,
 tested by ``tests/model_fit.test``).
@@ -413,7 +413,7 @@ compression bench's.
 The figures are from ``runs/signoff.md``, whose model section also lists
 the per-state phases and gains of the model and the chain. The model's
 compression point comes from its own transient in states 0 and 1 at the
-compression bench's levels. Each model bench run took 29 to 46 s of
+compression bench's levels. Each model bench run took 39 to 57 s of
 ngspice analysis, of which the model itself took under a second.
 
 The planted Q-polarity fault, in which the filter's Q outputs reach the VM

@@ -128,25 +128,28 @@ fingers of each device merged (``layout/extract.tcl``).
 =============  ========  =============  =============
 Bench          Runs      Seconds a run  Budget (s)
 =============  ========  =============  =============
-ac             3 + 30    2 to 20        15
-noise          3         0.4 to 1.5     10
-compression    3         104 to 108     60
-power          1         8.4            10
-iip3           1         73             120
-chain          3         115 to 122     90
-settling       1         346            180
+ac             3 + 30    3 to 21        15
+noise          3         0.5 to 1.5     10
+compression    3         129 to 139     60
+power          1         9.9            10
+iip3           1         111            120
+chain          3         154 to 156     90
+settling       1         382            180
 stability      3         5 to 11        10
-startup        6         0.7 to 2.3     10
-model          3 + 3     29 to 46       90
+startup        6         0.6 to 2.2     10
+model          3 + 3     39 to 57       90
 =============  ========  =============  =============
 
-The three model runs of the planted Q-polarity fault took 110 s of
-analysis. The chain's runs took 24 core-minutes of analysis in all, and the
+The three model runs of the planted Q-polarity fault took 120 s of
+analysis. The chain's runs took 29 core-minutes of analysis in all, and the
 planted faults 2 more. The whole ``signoff run`` of both configurations took
-635 s of wall time on eight cores, of which the drawn core's DRC, LVS,
-extraction, gain row and layout fault took about 2 minutes. ``.ci/run`` on a
-clean clone, with the model, layout and extraction built from source, took
-CI_TIME.
+723 s of wall time on eight cores, with the model sweep (``make sweep``)
+running beside it, and the drawn core's DRC, LVS, extraction, gain row and
+layout fault took about 2 minutes of it. A run on its own took 635 s, with
+every bench 10 to 25% faster and the model bench at 29 to 46 s. ``.ci/run``
+on a clean clone, with the model, layout and extraction built from source,
+took 12 min 5 s of wall time and 33 CPU-minutes on eight cores, which is
+about 17 minutes on two.
 
 3. Second review
 ----------------
