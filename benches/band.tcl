@@ -64,7 +64,7 @@ foreach corner $corners {
                 error "plot \"[dict get $plot plotname]\" is not an AC analysis"
             }
             set indices [frequency_points $plot $frequencies]
-            set values [lmap a [raw::vector $plot outp] b [raw::vector $plot outn] {complex::subtract $a $b}]
+            set values [bench::difference $plot outp outn]
             lappend outputs [lmap index $indices {lindex $values $index}]
         }
 

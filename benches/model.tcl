@@ -9,11 +9,8 @@
 
 set project [file dirname [file dirname [file normalize [info script]]]]
 source [file join $project measure model.tcl]
-
-proc fail {message} {
-    puts stderr "model: $message"
-    exit 1
-}
+source [file join $project benches deck.tcl]
+namespace import recording::fail recording::write_text
 
 # ---------------------------------------------------------------------------
 # Environment
@@ -71,83 +68,10 @@ set out_rcm   10e3
 # Deck pieces
 # ---------------------------------------------------------------------------
 
-# control pins through the 500 ohm drivers, decoupled as at the top level
-proc pins {decoupled} {
-    set lines {}
-    foreach name {I_B0 I_B1 I_B2 I_B3 I_SGN I_SGN_B Q_B0 Q_B1 Q_B2 Q_B3 Q_SGN Q_SGN_B} {
-        lappend lines [format "V%-9s D_%-9s 0  0" $name $name]
-        lappend lines [format "RD%-8s D_%-9s P_%-9s 500" $name $name $name]
-        if {$decoupled} {
-            lappend lines [format "XC%-8s P_%-9s 0  sky130_fd_pr__cap_mim_m3_1  w=31.6 l=31.6" $name $name]
-        }
-    }
-    return [join $lines \n]
-}
-
-proc pin_ports {} {
-    return "P_I_B0 P_I_B1 P_I_B2 P_I_B3 P_I_SGN P_I_SGN_B P_Q_B0 P_Q_B1 P_Q_B2 P_Q_B3 P_Q_SGN P_Q_SGN_B"
-}
-
-# alter lines that set a signed code on each VGA; code 0 keeps the plus sign
-proc code_alters {code_i code_q vdd} {
-    set lines {}
-    foreach side {I Q} code [list $code_i $code_q] {
-        set slices [expr {abs($code)}]
-        for {set bit 0} {$bit < 4} {incr bit} {
-            set level [expr {(($slices >> $bit) & 1) ? $vdd : 0}]
-            lappend lines "alter v${side}_B$bit dc = $level"
-        }
-        set positive [expr {$code >= 0}]
-        lappend lines "alter v${side}_SGN dc = [expr {$positive ? $vdd : 0}]"
-        lappend lines "alter v${side}_SGN_B dc = [expr {$positive ? 0 : $vdd}]"
-    }
-    return [join $lines \n]
-}
-
 # stepped envelope, small then large
 proc envelope {name small large slot} {
     set edge [expr {$slot + 0.1e-9}]
     return "V$name $name 0 PWL(0 $small $slot $small $edge $large [expr {2 * $slot}] $large)"
-}
-
-proc control {experiments} {
-    return ".control
-set appendwrite
-[join $experiments \n]
-rusage time
-quit
-.endc"
-}
-
-proc mixer_load {positive negative} {
-    return "XCLP   $positive 0  sky130_fd_pr__cap_mim_m3_1  w=6.92 l=6.92
-XCLN   $negative 0  sky130_fd_pr__cap_mim_m3_1  w=6.92 l=6.92
-RLOAD  $positive $negative  1k  noisy=0"
-}
-
-proc write_file {path text} {
-    set handle [open $path w]
-    puts $handle $text
-    close $handle
-}
-
-# runs one deck in the work folder; ngspice errors and a fallen-back
-# operating point fail the bench
-proc simulate {deck} {
-    global workdir
-    set log [file join $workdir [file rootname $deck].log]
-    if {[catch {exec sh -c "cd '$workdir' && ngspice -b $deck" > $log 2>@1}]} {
-        fail "ngspice failed on $deck, see $log"
-    }
-    set handle [open $log r]
-    set text [read $handle]
-    close $handle
-    if {[regexp -line {^(Error|ERROR).*$} $text line]} {
-        fail "ngspice reported on $deck: $line"
-    }
-    if {[regexp -nocase -line {^.*transient op.*$} $text line]} {
-        fail "operating point of $deck not found directly: $line"
-    }
 }
 
 proc read_plots {name count} {
@@ -162,16 +86,12 @@ proc read_plots {name count} {
     return $plots
 }
 
-proc difference {plot positive negative} {
-    lmap a [raw::vector $plot $positive] b [raw::vector $plot $negative] {complex::subtract $a $b}
-}
-
 # one complex value of an ac plot of one point
 proc phasor {plot positive {negative ""}} {
     if {$negative eq ""} {
         set values [raw::vector $plot $positive]
     } else {
-        set values [difference $plot $positive $negative]
+        set values [bench::difference $plot $positive $negative]
     }
     if {[llength $values] != 1} {
         error "plot \"[dict get $plot plotname]\" holds [llength $values] points, not one"
@@ -213,15 +133,15 @@ CWB5   VCM_OUT 0  20f"
 # ---------------------------------------------------------------------------
 
 set experiments {}
-lappend experiments [code_alters 0 0 $vdd] "op" "write front_op.raw i(VDDB) i(VDDL)"
+lappend experiments {*}[deck::code_alters 0 0 $vdd] "op" "write front_op.raw i(VDDB) i(VDDL)"
 foreach load $loads {
-    lappend experiments [code_alters {*}$load $vdd] "ac lin 1 $carrier $carrier" \
+    lappend experiments {*}[deck::code_alters {*}$load $vdd] "ac lin 1 $carrier $carrier" \
         "write front_ac.raw v(emf) v(srcp) v(srcn) v(inp) v(inn) v(LNA_P) v(LNA_N) v(IP) v(IN) v(QP) v(QN)"
 }
-lappend experiments [code_alters 11 11 $vdd] "tran $tran_step [expr {2 * $slot}]" \
+lappend experiments {*}[deck::code_alters 11 11 $vdd] "tran $tran_step [expr {2 * $slot}]" \
     "write front_tran.raw v(inp) v(inn) v(LNA_P) v(LNA_N) v(IP) v(IN) v(QP) v(QN)"
 
-write_file [file join $workdir front.sp] "hoyvec_lna and hoyvec_ppf block run, loaded by the VM core and output stage
+write_text [file join $workdir front.sp] "hoyvec_lna and hoyvec_ppf block run, loaded by the VM core and output stage
 
 .include $header
 .include $netlist
@@ -245,21 +165,22 @@ XLNA   VDD_LNA 0 inp inn LNA_P LNA_N IB_LNA  hoyvec_lna
 XPPF   0 LNA_P LNA_N IP IN QP QN VCM_VM  hoyvec_ppf
 
 * load: VM core, output stage and mixer input
-XVM    VDD_REST 0 IP IN QP QN SUMP SUMN [pin_ports] IB_VM  hoyvec_vm
+XVM    VDD_REST 0 IP IN QP QN SUMP SUMN [deck::pin_ports] IB_VM  hoyvec_vm
 XOUT   VDD_REST 0 SUMP SUMN outp outn IB_OUT VCM_OUT  hoyvec_out
-[mixer_load outp outn]
+[deck::mixer_load outp outn]
 
 * wire loads of the top level
 $filter_wire_loads
 $other_wire_loads
 
-[pins 1]
+[deck::pin_drivers 1]
 
-[control $experiments]
+[deck::control $experiments]
 
-.end"
+.end
+"
 
-simulate front.sp
+deck::simulate $workdir front.sp
 
 # ---------------------------------------------------------------------------
 # Back-end block run
@@ -279,14 +200,14 @@ if {[catch {
 
 set experiments {}
 foreach configuration {{0 0} {15 15}} {
-    lappend experiments [code_alters {*}$configuration $vdd] "op" \
+    lappend experiments {*}[deck::code_alters {*}$configuration $vdd] "op" \
         "write back_op.raw i(VDDB) i(VDDV) i(VDDO) v(outp) v(outn)"
 }
 foreach run $vga_runs {
     lassign $run code_i code_q path
     set drive_i [expr {$path eq "i" ? 0.5 : 0}]
     set drive_q [expr {$path eq "q" ? 0.5 : 0}]
-    lappend experiments [code_alters $code_i $code_q $vdd] \
+    lappend experiments {*}[deck::code_alters $code_i $code_q $vdd] \
         "alter @VGIP\[acmag\] = $drive_i" "alter @VGIN\[acmag\] = $drive_i" \
         "alter @VGQP\[acmag\] = $drive_q" "alter @VGQN\[acmag\] = $drive_q" \
         "ac lin 1 $carrier $carrier" \
@@ -296,13 +217,13 @@ lappend experiments \
     "alter @VGIP\[acmag\] = 0" "alter @VGIN\[acmag\] = 0" \
     "alter @VGQP\[acmag\] = 0" "alter @VGQN\[acmag\] = 0" \
     "alter @IINJP\[acmag\] = 1" "alter @IINJN\[acmag\] = 1" \
-    [code_alters 15 0 $vdd] "ac lin 1 $carrier $carrier" \
+    {*}[deck::code_alters 15 0 $vdd] "ac lin 1 $carrier $carrier" \
     "write back_port.raw v(outp) v(outn) i(VAMPP) i(VAMPN)" \
     "alter @IINJP\[acmag\] = 0" "alter @IINJN\[acmag\] = 0" \
     "tran $tran_step [expr {2 * $slot}]" \
     "write back_tran.raw v(IP) v(IN) v(SUMP) v(SUMN) v(outp) v(outn)"
 
-write_file [file join $workdir back.sp] "hoyvec_vm and hoyvec_out block run, driven at the VGA gates
+write_text [file join $workdir back.sp] "hoyvec_vm and hoyvec_out block run, driven at the VGA gates
 
 .include $header
 .include $netlist
@@ -330,26 +251,27 @@ VGIN   IN  IN_TONE  dc 0 ac 0 180
 VGQP   QP  VCM_VM   dc 0 ac 0
 VGQN   QN  VCM_VM   dc 0 ac 0 180
 
-XVM    VDD_VM 0 IP IN QP QN SUMP SUMN [pin_ports] IB_VM  hoyvec_vm
+XVM    VDD_VM 0 IP IN QP QN SUMP SUMN [deck::pin_ports] IB_VM  hoyvec_vm
 XOUT   VDD_OUT 0 SUMP SUMN outp outn IB_OUT VCM_OUT  hoyvec_out
 
 * mixer input behind ammeters, and a current injection for the output port
 VAMPP  outp  loadp  0
 VAMPN  outn  loadn  0
-[mixer_load loadp loadn]
+[deck::mixer_load loadp loadn]
 IINJP  0  outp  dc 0 ac 0
 IINJN  0  outn  dc 0 ac 0 180
 
 * wire loads of the top level
 $other_wire_loads
 
-[pins 1]
+[deck::pin_drivers 1]
 
-[control $experiments]
+[deck::control $experiments]
 
-.end"
+.end
+"
 
-simulate back.sp
+deck::simulate $workdir back.sp
 
 # ---------------------------------------------------------------------------
 # Fit
@@ -473,8 +395,9 @@ if {[catch {
 } message]} {
     fail $message
 }
-write_file [file join $workdir hoyvec_fit.mod] "* hoyvec_fit.mod    model parameters fitted by benches/model.tcl
-$card"
+write_text [file join $workdir hoyvec_fit.mod] "* hoyvec_fit.mod    model parameters fitted by benches/model.tcl
+$card
+"
 
 # ---------------------------------------------------------------------------
 # Model and chain in the eight states
@@ -482,9 +405,9 @@ $card"
 
 set experiments {}
 foreach state $states {
-    lappend experiments [code_alters {*}$state $vdd] "ac lin 1 $carrier $carrier" "write states.raw v(emf) v(outp) v(outn)"
+    lappend experiments {*}[deck::code_alters {*}$state $vdd] "ac lin 1 $carrier $carrier" "write states.raw v(emf) v(outp) v(outn)"
 }
-set control [control $experiments]
+set control [deck::control $experiments]
 
 # The model's own compression, in states 0 and 1, at the levels of the
 # compression bench: -40 to -6 dBm available, five cycles a level. Levels
@@ -499,10 +422,10 @@ for {set index 0} {$index < [llength $levels]} {incr index} {
 }
 set model_experiments $experiments
 foreach state {{15 0} {11 11}} {
-    lappend model_experiments [code_alters {*}$state $vdd] \
+    lappend model_experiments {*}[deck::code_alters {*}$state $vdd] \
         "tran 2p [expr {[llength $levels] * $level_slot}]" "write compression.raw v(emf) v(outp) v(outn)"
 }
-set model_control [control $model_experiments]
+set model_control [deck::control $model_experiments]
 
 set source "VENV   envelope 0  PWL($points)
 BEMF   tone 0  V = v(envelope) * sin(2 * pi * $carrier * time)
@@ -513,7 +436,7 @@ RSP    SRCP inp  50  noisy=0
 RSN    SRCN inn  50  noisy=0"
 
 file mkdir [file join $workdir chain] [file join $workdir model]
-write_file [file join $workdir chain chain.sp] "hoyvec chain in the eight max-gain states
+write_text [file join $workdir chain chain.sp] "hoyvec chain in the eight max-gain states
 
 .include $header
 .include $netlist
@@ -521,34 +444,33 @@ write_file [file join $workdir chain chain.sp] "hoyvec chain in the eight max-ga
 
 VDD    VDD  0  $vdd
 $source
-XDUT   VDD 0 inp inn outp outn [pin_ports]  hoyvec
-[mixer_load outp outn]
-[pins 0]
+XDUT   VDD 0 inp inn outp outn [deck::pin_ports]  hoyvec
+[deck::mixer_load outp outn]
+[deck::pin_drivers 0]
 $control
 
-.end"
+.end
+"
 
-write_file [file join $workdir model model.sp] "hoyvec model in the eight max-gain states
+write_text [file join $workdir model model.sp] "hoyvec model in the eight max-gain states
 
 .include $header
 .include [file join $workdir hoyvec_fit.mod]
 
 VDD    VDD  0  $vdd
 $source
-NDUT   VDD 0 inp inn outp outn [pin_ports]  hoyvec_fit
-[mixer_load outp outn]
-[pins 0]
+NDUT   VDD 0 inp inn outp outn [deck::pin_ports]  hoyvec_fit
+[deck::mixer_load outp outn]
+[deck::pin_drivers 0]
 $model_control
 
-.end"
+.end
+"
 
-set workdir_top $workdir
 foreach run {chain model} {
-    set workdir [file join $workdir_top $run]
-    simulate $run.sp
-    set plots($run) [read_plots states.raw 8]
+    deck::simulate [file join $workdir $run] $run.sp
+    set plots($run) [read_plots [file join $run states.raw] 8]
 }
-set workdir $workdir_top
 
 # ---------------------------------------------------------------------------
 # Figures

@@ -6,11 +6,8 @@
 # node (GP, GN), and measure/tian.tcl turns the two injections into T.
 
 source [file join [file dirname [file normalize [info script]]] .. measure tian.tcl]
-
-proc fail {message} {
-    puts stderr "stability: $message"
-    exit 1
-}
+source [file join [file dirname [file normalize [info script]]] deck.tcl]
+namespace import recording::fail
 
 # ---------------------------------------------------------------------------
 # Environment
@@ -272,21 +269,7 @@ foreach code $codes {
 foreach case $cases {
     file delete -force [file join $workdir tian_voltage_$case.txt] [file join $workdir tian_current_$case.txt]
 }
-set log [file join $workdir stability.log]
-if {[catch {exec sh -c "cd '$workdir' && ngspice -b stability.sp" > $log 2>@1} message]} {
-    fail "ngspice failed, see $log"
-}
-set handle [open $log r]
-set text [read $handle]
-close $handle
-if {[regexp -line {^(Error|ERROR).*$} $text line]} {
-    fail "ngspice reported: $line"
-}
-# A failed operating point falls back to a transient one without an error.
-if {[regexp -nocase -line {^.*transient op.*$} $text line]} {
-    fail "operating point not found directly: $line"
-}
-puts "ngspice log: $log"
+puts "ngspice log: [deck::simulate $workdir stability.sp]"
 
 # ---------------------------------------------------------------------------
 # Loop gain

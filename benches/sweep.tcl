@@ -4,7 +4,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 
-source [file join $root benches recording.tcl]
+source [file join $root benches deck.tcl]
 source [file join $root measure bench.tcl]
 namespace import recording::*
 
@@ -45,29 +45,6 @@ if {![regexp -line {^\.param\s+vdd\s*=\s*(\S+)\s*$} [read_text $header] -> vdd]
 # Deck
 # ---------------------------------------------------------------------------
 
-set pins {I_B0 I_B1 I_B2 I_B3 I_SGN I_SGN_B Q_B0 Q_B1 Q_B2 Q_B3 Q_SGN Q_SGN_B}
-
-# code 0 keeps the plus sign, as in the model bench
-proc code_alters {code_i code_q vdd} {
-    set lines {}
-    foreach side {I Q} code [list $code_i $code_q] {
-        set slices [expr {abs($code)}]
-        for {set bit 0} {$bit < 4} {incr bit} {
-            lappend lines "alter v${side}_B$bit dc = [expr {(($slices >> $bit) & 1) ? $vdd : 0}]"
-        }
-        set positive [expr {$code >= 0}]
-        lappend lines "alter v${side}_SGN dc = [expr {$positive ? $vdd : 0}]"
-        lappend lines "alter v${side}_SGN_B dc = [expr {$positive ? 0 : $vdd}]"
-    }
-    return $lines
-}
-
-set drivers {}
-foreach name $pins {
-    lappend drivers [format "V%-9s D_%-9s 0  0" $name $name]
-    lappend drivers [format "RD%-8s D_%-9s P_%-9s 500" $name $name $name]
-}
-
 # Each plot is destroyed once written, because ngspice slows with every plot
 # that it holds, from about 2 s to over 30 s for the whole sweep.
 set points {}
@@ -75,7 +52,7 @@ set control {}
 foreach code_i $codes {
     foreach code_q $codes {
         lappend points [list $code_i $code_q]
-        lappend control {*}[code_alters $code_i $code_q $vdd] \
+        lappend control {*}[deck::code_alters $code_i $code_q $vdd] \
             "ac lin 1 $carrier $carrier" "write sweep.raw v(emf) v(outp) v(outn)" "destroy all"
     }
 }
@@ -103,22 +80,15 @@ EN     SRCN 0  emf 0 -0.5
 RSP    SRCP inp  50  noisy=0
 RSN    SRCN inn  50  noisy=0
 
-NDUT   VDD 0 inp inn outp outn P_[join $pins { P_}]  hoyvec_fit
+NDUT   VDD 0 inp inn outp outn [deck::pin_ports]  hoyvec_fit
 
 * mixer input
-XCLP   outp 0  sky130_fd_pr__cap_mim_m3_1  w=6.92 l=6.92
-XCLN   outn 0  sky130_fd_pr__cap_mim_m3_1  w=6.92 l=6.92
-RLOAD  outp outn  1k  noisy=0
+[deck::mixer_load outp outn]
 
 * control pins through the 500 ohm drivers
-[join $drivers \n]
+[deck::pin_drivers 0]
 
-.control
-set appendwrite
-[join $control \n]
-rusage time
-quit
-.endc
+[deck::control $control]
 
 .end
 "
@@ -127,14 +97,7 @@ quit
 # Run
 # ---------------------------------------------------------------------------
 
-set log [file join $run_dir sweep.log]
-if {[catch {exec sh -c "cd '$run_dir' && ngspice -b sweep.sp" > $log 2>@1}]} {
-    fail "ngspice failed on sweep.sp, see $log"
-}
-set text [read_text $log]
-if {[regexp -line {^\s*(Error|ERROR).*$|^.*aborted.*$} $text line]} {
-    fail "ngspice reported on sweep.sp: [string trim $line]"
-}
+deck::simulate $run_dir sweep.sp
 
 set raw [file join $run_dir sweep.raw]
 if {[catch {raw::read $raw} plots]} {
@@ -159,7 +122,7 @@ foreach point $points plot $plots {
         if {[llength $frequency] != 1 || abs([lindex $frequency 0 0] - $carrier) > 1} {
             error "plot \"[dict get $plot plotname]\" is not one point at 2.44 GHz"
         }
-        set output [complex::subtract [lindex [raw::vector $plot outp] 0] [lindex [raw::vector $plot outn] 0]]
+        set output [lindex [bench::difference $plot outp outn] 0]
         set emf [lindex [raw::vector $plot emf] 0]
         dict set ratios $point [complex::divide $output $emf]
     } message]} {

@@ -10,14 +10,6 @@ namespace eval ac {
 }
 
 # ---------------------------------------------------------------------------
-# Complex vectors
-# ---------------------------------------------------------------------------
-
-proc ac::difference {plot positive negative} {
-    lmap a [raw::vector $plot $positive] b [raw::vector $plot $negative] {complex::subtract $a $b}
-}
-
-# ---------------------------------------------------------------------------
 # Checks on the plots
 # ---------------------------------------------------------------------------
 
@@ -89,11 +81,11 @@ proc ac::measure {path} {
     set gains {}
     set phases {}
     foreach plot [lrange $plots 0 15] {
-        set output [difference $plot outp outn]
+        set output [bench::difference $plot outp outn]
         lappend gains  [lmap value $output {figures::db [expr {2 * [complex::magnitude $value]}]}]
         lappend phases [lmap value $output {complex::degrees $value}]
     }
-    set input [difference [lindex $plots 0] inp inn]
+    set input [bench::difference [lindex $plots 0] inp inn]
 
     # figures at each frequency
     lassign {} max_gain rms_phase rms_gain control s11 shift

@@ -66,6 +66,15 @@ proc bench::run {name body} {
 }
 
 # ---------------------------------------------------------------------------
+# AC data
+# ---------------------------------------------------------------------------
+
+# complex difference of two node vectors of an AC plot
+proc bench::difference {plot positive negative} {
+    lmap a [raw::vector $plot $positive] b [raw::vector $plot $negative] {complex::subtract $a $b}
+}
+
+# ---------------------------------------------------------------------------
 # Transient data
 # ---------------------------------------------------------------------------
 

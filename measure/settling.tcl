@@ -29,8 +29,7 @@ proc settling::small_signal {path plots frequency} {
             return -code error "$path: AC plot \"[dict get $plot plotname]\" is not one point at\
                 [expr {$frequency / 1e9}] GHz"
         }
-        set output [complex::subtract [lindex [raw::vector $plot outp] 0] \
-            [lindex [raw::vector $plot outn] 0]]
+        set output [lindex [bench::difference $plot outp outn] 0]
         set source [lindex [raw::vector $plot emf] 0]
         set ratio [complex::divide $output $source]
         lappend results [dict create \
