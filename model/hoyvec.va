@@ -111,7 +111,7 @@ real sign_i, sign_q, slices_i, slices_q;
 real den_re, den_im, den;
 real pi_re, pi_im, pq_re, pq_im;
 real ki_re, ki_im, kq_re, kq_im, si_re, si_im, sq_re, sq_im;
-real in_x, in_y, lna_x, lna_y, gate_i_x, gate_i_y, gate_q_x, gate_q_y;
+real in_x, in_y, lna_in_x, lna_in_y, lna_x, lna_y, gate_i_x, gate_i_y, gate_q_x, gate_q_y;
 real drive_i_x, drive_i_y, drive_q_x, drive_q_y, sum_x, sum_y, out_x, out_y;
 real vout;
 
@@ -149,10 +149,10 @@ analog begin
     I(RFIN_P, RFIN_N) <+ in_g * in_x + in_c * ddt(in_x);
 
     // LNA, compressed at its input as every block is
-    in_x = `COMPRESS(in_x, k_lna, peak_lna);
-    in_y = `COMPRESS(in_y, k_lna, peak_lna);
-    lna_x = `IN_PHASE(lna_re, lna_im, in_x, in_y);
-    lna_y = `QUADRATURE(lna_re, lna_im, in_x, in_y);
+    lna_in_x = `COMPRESS(in_x, k_lna, peak_lna);
+    lna_in_y = `COMPRESS(in_y, k_lna, peak_lna);
+    lna_x = `IN_PHASE(lna_re, lna_im, lna_in_x, lna_in_y);
+    lna_y = `QUADRATURE(lna_re, lna_im, lna_in_x, lna_in_y);
 
     // filter, P = P0 / (1 + load_i*slices_i + load_q*slices_q), Q from j*x
     den_re = 1 + load_ii_re * slices_i + load_iq_re * slices_q;
