@@ -149,7 +149,7 @@ layout fault took about 2 minutes of it. A run on its own took 635 s, with
 every bench 10 to 25% faster and the model bench at 29 to 46 s. ``.ci/run``
 on a clean clone, with the model, layout and extraction built from source,
 took 10 min 32 s of wall time and 31 CPU-minutes on eight cores, which is
-about 17 minutes on two.
+about 16 minutes on two.
 
 3. Second review
 ----------------
