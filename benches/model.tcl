@@ -42,8 +42,13 @@ foreach path [list $header $netlist $top] {
 set carrier   2.44e9
 set period    [expr {1 / $carrier}]
 
-# max-gain states of the code table, as signed codes of I and Q
+# max-gain and min-gain states of the code table, as signed codes of I and Q
 set states    {{15 0} {11 11} {0 15} {-11 11} {-15 0} {-11 -11} {0 -15} {11 -11}}
+set min_gain  {{3 0} {2 2} {0 3} {-2 2} {-3 0} {-2 -2} {0 -3} {2 -2}}
+
+# Off-table pairs, two a quadrant, for the agreement only. Their magnitudes
+# (5 6 7 9 10 12 13 14) are used by neither the code table nor the fit.
+set pairs     {{13 5} {5 13} {-7 9} {-12 5} {-9 -6} {-5 -14} {6 -10} {14 -7}}
 
 # filter loads, and VGA points {code_i code_q driven_path}
 set loads     {{0 0} {15 0} {0 15} {11 11} {15 15} {4 8} {8 4}}
@@ -400,12 +405,30 @@ $card
 "
 
 # ---------------------------------------------------------------------------
-# Model and chain in the eight states
+# Model and chain in the sixteen states and the off-table pairs
 # ---------------------------------------------------------------------------
 
+# {name code_i code_q}, with state 0 at max gain first as the phase
+# reference. An m in a pair's name marks a negative code.
+set settings {}
+foreach level {max min} codes [list $states $min_gain] {
+    foreach state $codes index {0 1 2 3 4 5 6 7} {
+        lappend settings [list s${index}_$level {*}$state]
+    }
+}
+foreach pair $pairs {
+    lassign $pair code_i code_q
+    lappend settings [list [string map {- m} i${code_i}_q$code_q] $code_i $code_q]
+}
+set groups [list \
+    [list max       [llength $states]] \
+    [list min       [llength $min_gain]] \
+    [list off_table [llength $pairs]]]
+
 set experiments {}
-foreach state $states {
-    lappend experiments {*}[deck::code_alters {*}$state $vdd] "ac lin 1 $carrier $carrier" "write states.raw v(emf) v(outp) v(outn)"
+foreach setting $settings {
+    lappend experiments {*}[deck::code_alters {*}[lrange $setting 1 2] $vdd] "ac lin 1 $carrier $carrier" \
+        "write states.raw v(emf) v(outp) v(outn)"
 }
 set control [deck::control $experiments]
 
@@ -436,7 +459,7 @@ RSP    SRCP inp  50  noisy=0
 RSN    SRCN inn  50  noisy=0"
 
 file mkdir [file join $workdir chain] [file join $workdir model]
-write_text [file join $workdir chain chain.sp] "hoyvec chain in the eight max-gain states
+write_text [file join $workdir chain chain.sp] "hoyvec chain in the sixteen states and the off-table pairs
 
 .include $header
 .include $netlist
@@ -452,7 +475,7 @@ $control
 .end
 "
 
-write_text [file join $workdir model model.sp] "hoyvec model in the eight max-gain states
+write_text [file join $workdir model model.sp] "hoyvec model in the sixteen states and the off-table pairs
 
 .include $header
 .include [file join $workdir hoyvec_fit.mod]
@@ -469,7 +492,7 @@ $model_control
 
 foreach run {chain model} {
     deck::simulate [file join $workdir $run] $run.sp
-    set plots($run) [read_plots [file join $run states.raw] 8]
+    set plots($run) [read_plots [file join $run states.raw] [llength $settings]]
 }
 
 # ---------------------------------------------------------------------------
@@ -487,7 +510,10 @@ if {[catch {
         }
     }
     set agreement [model::agreement $phases(model) $phases(chain)]
-    set gain_agreement [figures::worst max [lmap a $gains(model) b $gains(chain) {expr {abs($a - $b)}}]]
+    set phase_worst [model::group_worst [model::phase_errors $phases(model) $phases(chain)] $groups]
+    set gain_errors [lmap a $gains(model) b $gains(chain) {expr {abs($a - $b)}}]
+    set gain_agreement [figures::worst max $gain_errors]
+    set gain_worst [model::group_worst $gain_errors $groups]
 
     set compression [read_plots [file join model compression.raw] 2]
     set points_1db {}
@@ -509,11 +535,12 @@ if {[catch {
     fail $message
 }
 
-for {set state 0} {$state < 8} {incr state} {
+for {set index 0} {$index < [llength $settings]} {incr index} {
+    set name [lindex $settings $index 0]
     foreach run {chain model} {
-        set relative [figures::wrap [expr {[lindex $phases($run) $state] - [lindex $phases($run) 0]}]]
-        puts [format "%s_s%d_phase_deg = %.3f" $run $state $relative]
-        puts [format "%s_s%d_gain_db = %.3f" $run $state [lindex $gains($run) $state]]
+        set relative [figures::wrap [expr {[lindex $phases($run) $index] - [lindex $phases($run) 0]}]]
+        puts [format "%s_%s_phase_deg = %.3f" $run $name $relative]
+        puts [format "%s_%s_gain_db = %.3f" $run $name [lindex $gains($run) $index]]
     }
 }
 puts [format "fit_residual_filter_i = %.2e" $residual(filter_i)]
@@ -521,5 +548,11 @@ puts [format "fit_residual_filter_q = %.2e" $residual(filter_q)]
 puts [format "fit_residual_vga = %.2e" $residual(vga)]
 puts [format "fit_spread_output = %.2e" $residual(output)]
 puts [format "gain_agreement_db = %.3f" $gain_agreement]
+foreach group [dict keys $gain_worst] {
+    puts [format "gain_agreement_%s_db = %.3f" $group [dict get $gain_worst $group]]
+}
 puts [format "model_ip1db_dbm = %.2f" $model_ip1db]
 puts [format "phase_agreement_deg = %.3f" $agreement]
+foreach group [dict keys $phase_worst] {
+    puts [format "phase_agreement_%s_deg = %.3f" $group [dict get $phase_worst $group]]
+}

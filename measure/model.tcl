@@ -28,6 +28,14 @@ proc model::check_code {code what} {
     }
 }
 
+# finite real number
+proc model::check_number {value what} {
+    if {![string is double -strict $value] || [string match -nocase *inf* $value]
+            || [string match -nocase *nan* $value]} {
+        return -code error "$what is not a finite number: \"$value\""
+    }
+}
+
 proc model::slices {code} {
     return [expr {abs($code)}]
 }
@@ -261,18 +269,55 @@ proc model::output {gain total load rcm frequency} {
 # Agreement
 # ---------------------------------------------------------------------------
 
-# largest |wrap(model - transistor)| of the per-state phase relative to state 0
-proc model::agreement {model transistor} {
-    figures::check_states $model
-    figures::check_states $transistor
-    set largest 0.0
-    for {set state 1} {$state < 8} {incr state} {
-        set difference [expr {
-            ([lindex $model $state] - [lindex $model 0])
-            - ([lindex $transistor $state] - [lindex $transistor 0])}]
-        set largest [expr {max($largest, abs([figures::wrap $difference]))}]
+# |wrap(model - transistor)| of each setting's phase, both taken relative to
+# the first setting
+proc model::phase_errors {model transistor} {
+    if {[llength $model] != [llength $transistor]} {
+        return -code error "[llength $model] phase states where [llength $transistor] are needed"
     }
-    return $largest
+    if {[llength $model] < 2} {
+        return -code error "[llength $model] phase states leave nothing to compare"
+    }
+    foreach value [list {*}$model {*}$transistor] {
+        check_number $value phase
+    }
+    set errors {}
+    foreach own $model other $transistor {
+        set difference [expr {($own - [lindex $model 0]) - ($other - [lindex $transistor 0])}]
+        lappend errors [expr {abs([figures::wrap $difference])}]
+    }
+    return $errors
+}
+
+proc model::agreement {model transistor} {
+    return [figures::worst max [phase_errors $model $transistor]]
+}
+
+# Largest value of each group of settings. Groups are {name count} pairs
+# that cover the values in order.
+proc model::group_worst {values groups} {
+    set worst {}
+    set first 0
+    foreach group $groups {
+        lassign $group name count
+        if {[llength $group] != 2 || ![string is integer -strict $count] || $count < 1} {
+            return -code error "group \"$group\" needs a name and a count of one or more"
+        }
+        set last [expr {$first + $count - 1}]
+        if {$last >= [llength $values]} {
+            return -code error "groups hold more than the [llength $values] values"
+        }
+        set members [lrange $values $first $last]
+        foreach value $members {
+            check_number $value "value of group $name"
+        }
+        dict set worst $name [figures::worst max $members]
+        set first [expr {$last + 1}]
+    }
+    if {$first != [llength $values]} {
+        return -code error "groups hold $first of the [llength $values] values"
+    }
+    return $worst
 }
 
 # ---------------------------------------------------------------------------
@@ -282,10 +327,7 @@ proc model::agreement {model transistor} {
 proc model::card {name parameters} {
     set lines [list ".model $name hoyvec_model"]
     dict for {key value} $parameters {
-        if {![string is double -strict $value] || [string match -nocase *inf* $value]
-                || [string match -nocase *nan* $value]} {
-            return -code error "model parameter $key is not a finite number: \"$value\""
-        }
+        check_number $value "model parameter $key"
         lappend lines [format "+ %-12s = %.6e" $key $value]
     }
     return [join $lines \n]

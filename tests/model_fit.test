@@ -239,6 +239,77 @@ test model_fit-6.5 {a model with seven states fails} -body {
     model::agreement {0 45 90 135 180 225 270} $transistor
 } -returnCodes error -match glob -result {7 phase states where 8 are needed}
 
+# sixteen states and four off-table pairs, in the order of the model bench
+set settings {
+    0 45 90 135 180 225 270 315
+    4 49 93 139 184 229 273 319
+    21 69 128 157
+}
+
+# A reference turned 3 deg in the model alone turns every other setting.
+test model_fit-6.6 {each setting's error against the first} -body {
+    set model [turned $settings {3 3 3 3 3 3 3 3 3 3 3 3 3 3 3 3 3 3 3 3}]
+    set model [turned $model {3 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0}]
+    lset model 9 [expr {[lindex $model 9] - 1.5}]
+    lset model 18 [expr {[lindex $model 18] + 0.75}]
+    model::phase_errors $model $settings
+} -match within -result {{0 3 3 3 3 3 3 3 3 4.5 3 3 3 3 3 3 3 3 2.25 3} 1e-9}
+
+test model_fit-6.7 {the largest of twenty settings is found in either order} -body {
+    set late  {0 0.2 0 0 0 0 0 -0.1 0 0 0 0 0 0 0 0 0 -2.5 0 1.25}
+    set early {0 -2.5 0 0 0 0 0 1.25 0 0 0 0 0 0 0 0 0 0.2 0 -0.1}
+    list [model::agreement [turned $settings $late] $settings] \
+        [model::agreement [turned $settings $early] $settings] \
+        [model::agreement $settings [turned $settings $late]]
+} -match within -result {{2.5 2.5 2.5} 1e-9}
+
+test model_fit-6.8 {an off-table setting across the wrap stays small} -body {
+    model::phase_errors {10 -172 -168} {10 179 -171}
+} -match within -result {{0 9 3} 1e-9}
+
+test model_fit-6.9 {a single setting fails} -body {
+    model::phase_errors {12} {12}
+} -returnCodes error -match glob -result {1 phase states leave nothing to compare}
+
+test model_fit-6.10 {a garbled phase fails} -body {
+    model::phase_errors {0 45 9O} {0 45 90}
+} -returnCodes error -match glob -result {phase is not a finite number: "9O"}
+
+test model_fit-6.11 {a phase of nan fails} -body {
+    model::phase_errors {0 45 90} {0 nan 90}
+} -returnCodes error -match glob -result {phase is not a finite number: "nan"}
+
+# ---------------------------------------------------------------------------
+# Worst of each group
+# ---------------------------------------------------------------------------
+
+set groups {{max 3} {min 2} {off_table 3}}
+
+test model_fit-6.12 {largest of each group} -body {
+    model::group_worst {0.1 0.45 0.2 0.3 0.05 0.25 1.2 0.6} $groups
+} -match glob -result {max 0.45 min 0.3 off_table 1.2}
+
+test model_fit-6.13 {each group's largest is found in either order} -body {
+    list [model::group_worst {0.1 0.45 0.2 0.3 0.05 0.25 1.2 0.6} $groups] \
+        [model::group_worst {0.2 0.45 0.1 0.05 0.3 0.6 1.2 0.25} $groups]
+} -result {{max 0.45 min 0.3 off_table 1.2} {max 0.45 min 0.3 off_table 1.2}}
+
+test model_fit-6.14 {values left out of every group fail} -body {
+    model::group_worst {0.1 0.45 0.2 0.3 0.05 0.25 1.2 0.6 0.7} $groups
+} -returnCodes error -result {groups hold 8 of the 9 values}
+
+test model_fit-6.15 {groups longer than the values fail} -body {
+    model::group_worst {0.1 0.45 0.2 0.3 0.05 0.25 1.2} $groups
+} -returnCodes error -result {groups hold more than the 7 values}
+
+test model_fit-6.16 {an empty group fails} -body {
+    model::group_worst {0.1 0.45} {{max 2} {min 0}}
+} -returnCodes error -result {group "min 0" needs a name and a count of one or more}
+
+test model_fit-6.17 {a garbled value fails} -body {
+    model::group_worst {0.1 0.45 0.2 0.3 - 0.25 1.2 0.6} $groups
+} -returnCodes error -result {value of group min is not a finite number: "-"}
+
 # ---------------------------------------------------------------------------
 # Model card
 # ---------------------------------------------------------------------------
