@@ -88,17 +88,19 @@ proc ac::measure {path} {
     set input [bench::difference [lindex $plots 0] inp inn]
 
     # figures at each frequency
-    lassign {} max_gain rms_phase rms_gain control s11 shift
+    lassign {} max_gain rms_phase rms_gain rms_phase_min rms_gain_min control s11 shift
     for {set point 0} {$point < [llength $frequencies]} {incr point} {
         set high_gains  [lmap row [lrange $gains 0 7] {lindex $row $point}]
         set low_gains   [lmap row [lrange $gains 8 15] {lindex $row $point}]
         set high_phases [lmap row [lrange $phases 0 7] {lindex $row $point}]
         set low_phases  [lmap row [lrange $phases 8 15] {lindex $row $point}]
-        lappend max_gain  [figures::worst min $high_gains]
-        lappend rms_phase [figures::rms_phase_error $high_phases]
-        lappend rms_gain  [figures::rms_gain_error $high_gains]
-        lappend control   [figures::worst min [lmap a $high_gains b $low_gains {expr {$a - $b}}]]
-        lappend shift     [figures::worst max [lmap a $high_phases b $low_phases {
+        lappend max_gain      [figures::worst min $high_gains]
+        lappend rms_phase     [figures::rms_phase_error $high_phases]
+        lappend rms_gain      [figures::rms_gain_error $high_gains]
+        lappend rms_phase_min [figures::rms_phase_error $low_phases]
+        lappend rms_gain_min  [figures::rms_gain_error $low_gains]
+        lappend control       [figures::worst min [lmap a $high_gains b $low_gains {expr {$a - $b}}]]
+        lappend shift         [figures::worst max [lmap a $high_phases b $low_phases {
             expr {abs([figures::wrap [expr {$b - $a}]])}
         }]]
         set voltage [lindex $input $point]
@@ -107,13 +109,15 @@ proc ac::measure {path} {
     }
 
     set figures [list \
-        max_gain_db           [figures::worst min $max_gain] \
-        rms_phase_error_deg   [figures::worst max $rms_phase] \
-        rms_gain_error_db     [figures::worst max $rms_gain] \
-        gain_control_db       [figures::worst min $control] \
-        s11_db                [figures::worst max $s11] \
-        gain_phase_shift_deg  [figures::worst max $shift] \
-        repeat_change_ppm     $repeatChange]
+        max_gain_db             [figures::worst min $max_gain] \
+        rms_phase_error_deg     [figures::worst max $rms_phase] \
+        rms_gain_error_db       [figures::worst max $rms_gain] \
+        rms_phase_error_min_deg [figures::worst max $rms_phase_min] \
+        rms_gain_error_min_db   [figures::worst max $rms_gain_min] \
+        gain_control_db         [figures::worst min $control] \
+        s11_db                  [figures::worst max $s11] \
+        gain_phase_shift_deg    [figures::worst max $shift] \
+        repeat_change_ppm       $repeatChange]
 
     # each setting at the band centre
     set point [index $frequencies $centre]

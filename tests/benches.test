@@ -37,6 +37,25 @@ test ac-1.5 {an unchanged repeat of setting 0 reports no change} -body {
     figure $output repeat_change_ppm
 } -match within -result {0 1e-3}
 
+# In ac_min.raw the max-gain states are exact, and the min-gain errors peak
+# at 2.42 GHz at twice sqrt(64 / 7) deg and twice sqrt(1.26 / 8) dB.
+test ac-1.6 {min-gain phase and gain errors} -body {
+    lassign [run_bench ac [case ac_min.raw]] status output
+    list $status {*}[figures_of $output {rms_phase_error_min_deg rms_gain_error_min_db}]
+} -match within -result {{0 6.04743 0.79373} 1e-3}
+
+# In ac.raw the min-gain errors are worst at 2.48 GHz, sqrt(532.25 / 7) deg
+# and sqrt(0.875 / 8) dB, apart from the max-gain ones.
+test ac-1.7 {each pair of errors comes from its own eight settings} -body {
+    set found {}
+    foreach name {ac.raw ac_min.raw} {
+        lassign [run_bench ac [case $name]] status output
+        lappend found {*}[figures_of $output {rms_phase_error_deg rms_gain_error_db
+            rms_phase_error_min_deg rms_gain_error_min_db}]
+    }
+    set found
+} -match within -result {{5.85540 0.50436 8.71985 0.33072 0 0 6.04743 0.79373} 1e-3}
+
 test ac-1.3 {a repeat of setting 0 that moved fails} -body {
     run_bench ac [case ac_drift.raw]
 } -match glob -result {1 {} {ac: setting 0 repeated differs from its first run in v(outp)*}}

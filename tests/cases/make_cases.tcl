@@ -137,19 +137,14 @@ set s {1 -2 0.5 3 -1 2 -6 0}
 set r {-12 -10.5 -11 -13 -11.5}
 set common [list 0.05 0.02]
 
-proc ac_plot {setting {drift 1.0}} {
-    global frequencies a e c s r common
-    set state [expr {$setting % 8}]
+# plot of one setting from its gain (dB) and phase (deg) at each point
+proc ac_text {gains phases {drift 1.0}} {
+    global frequencies r common
     set columns [list [lmap frequency $frequencies {list $frequency 0.0}]]
     lassign {} outp outn inp inn
     for {set point 0} {$point < 5} {incr point} {
-        set spread [expr {1 + 0.25 * $point}]
-        set gain  [expr {12 - 0.5 * $point + [lindex $a $state] * $spread}]
-        set phase [expr {30 - 20 * $point + 45 * $state + [lindex $e $state] * $spread}]
-        if {$setting >= 8} {
-            set gain  [expr {$gain - [lindex $c $state] + ($state == 2 ? 0.2 * $point : 0)}]
-            set phase [expr {$phase + [lindex $s $state] - ($state == 6 ? 0.5 * $point : 0)}]
-        }
+        set gain  [lindex $gains $point]
+        set phase [lindex $phases $point]
         set output [polar [expr {0.5 * $drift * 10 ** ($gain / 20.0)}] $phase]
         lappend outp [plus $common [scaled $output 0.5]]
         lappend outn [plus $common [scaled $output -0.5]]
@@ -161,6 +156,24 @@ proc ac_plot {setting {drift 1.0}} {
     return [plot_text "AC Analysis" {frequency v(outp) v(outn) v(inp) v(inn)} $columns 1 binary]
 }
 
+proc ac_plot {setting {drift 1.0}} {
+    global a e c s
+    set state [expr {$setting % 8}]
+    lassign {} gains phases
+    for {set point 0} {$point < 5} {incr point} {
+        set spread [expr {1 + 0.25 * $point}]
+        set gain  [expr {12 - 0.5 * $point + [lindex $a $state] * $spread}]
+        set phase [expr {30 - 20 * $point + 45 * $state + [lindex $e $state] * $spread}]
+        if {$setting >= 8} {
+            set gain  [expr {$gain - [lindex $c $state] + ($state == 2 ? 0.2 * $point : 0)}]
+            set phase [expr {$phase + [lindex $s $state] - ($state == 6 ? 0.5 * $point : 0)}]
+        }
+        lappend gains $gain
+        lappend phases $phase
+    }
+    return [ac_text $gains $phases $drift]
+}
+
 set text ""
 for {set setting 0} {$setting < 16} {incr setting} {
     append text [ac_plot $setting]
@@ -169,6 +182,41 @@ save ac.raw $text[ac_plot 0]
 
 # A repeat of setting 0 that moved by 1e-5 must be refused.
 save ac_drift.raw $text[ac_plot 0 1.00001]
+
+# ---------------------------------------------------------------------------
+# ac_min.raw
+# ---------------------------------------------------------------------------
+
+# Max-gain states are exact, at 12 - 0.5i dB and 30 - 20i + 45k deg. Each
+# min-gain state lies 14 - w_i d_k dB under its max-gain state and w_i p_k
+# deg beside it, and w_i peaks at 2.42 GHz.
+set min_weight {1 2 1.5 1 0.5}
+set min_gain   {0.5 -0.5 0.5 -0.5 0.3 -0.3 0.2 -0.2}
+set min_phase  {2 6 -2 2 2 -2 2 6}
+
+proc ac_min_plot {setting} {
+    global min_weight min_gain min_phase
+    set state [expr {$setting % 8}]
+    lassign {} gains phases
+    for {set point 0} {$point < 5} {incr point} {
+        set gain  [expr {12 - 0.5 * $point}]
+        set phase [expr {30 - 20 * $point + 45 * $state}]
+        if {$setting >= 8} {
+            set weight [lindex $min_weight $point]
+            set gain  [expr {$gain - 14 + $weight * [lindex $min_gain $state]}]
+            set phase [expr {$phase + $weight * [lindex $min_phase $state]}]
+        }
+        lappend gains $gain
+        lappend phases $phase
+    }
+    return [ac_text $gains $phases]
+}
+
+set min_text ""
+for {set setting 0} {$setting < 16} {incr setting} {
+    append min_text [ac_min_plot $setting]
+}
+save ac_min.raw $min_text[ac_min_plot 0]
 
 # ---------------------------------------------------------------------------
 # chain.raw
