@@ -25,7 +25,7 @@ set crossings {
     fs_low_supply  fs  1.71   85  low
 }
 
-set benches {ac noise compression power chain settling stability startup lna_ppf}
+set benches {ac noise compression power chain settling stability startup lna_ppf margin}
 
 # vm_op probes devices by their schematic names, which the extracted core
 # renumbers, so it runs on the schematic.

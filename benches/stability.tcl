@@ -1,9 +1,11 @@
 # ---------------------------------------------------------------------------
-# stability.tcl    LNA loop gain by Tian's method
+# stability.tcl    LNA and bias loop gains by Tian's method
 # ---------------------------------------------------------------------------
 
-# The loop is broken where each feedback resistor (XRFP, XRFN) meets its gate
-# node (GP, GN), and measure/tian.tcl turns the two injections into T.
+# The LNA loops are broken where each feedback resistor (XRFP, XRFN) meets
+# its gate node (GP, GN), and the bias block's current loop where the gate of
+# XMS meets the error amplifier's output PO. measure/tian.tcl turns the two
+# injections at each break into T.
 
 source [file join [file dirname [file normalize [info script]]] .. measure tian.tcl]
 source [file join [file dirname [file normalize [info script]]] deck.tcl]
@@ -51,60 +53,102 @@ proc read_lines {path} {
     return $lines
 }
 
-# Rename the resistor's gate pin to the break node and bring both sides of
-# the break out as ports of a renamed subcircuit.
-proc probe_lna {lines} {
+# Rename one pin of each probed instance to its break node and bring both
+# sides of every break out as ports of the cell, renamed to CELL_tian. A
+# probe is {instance positions node break_node}, where positions are the
+# pins that may hold the node.
+proc probe_cell {lines cell probes} {
+    set ports {}
+    foreach probe $probes {
+        lassign $probe instance positions node break_node
+        lappend ports $break_node $node
+    }
+
     set output {}
     set inside 0
+    set seen 0
     set found {}
     foreach line $lines {
         set words [regexp -all -inline {\S+} $line]
         set first [string tolower [lindex $words 0]]
-        if {$first eq ".subckt" && [string tolower [lindex $words 1]] eq "hoyvec_lna"} {
+        if {$first eq ".subckt" && [string tolower [lindex $words 1]] eq $cell} {
             set inside 1
-            lset words 1 hoyvec_lna_tian
-            lappend words BREAK_P GP BREAK_N GN
+            incr seen
+            foreach {break_node node} $ports {
+                if {[lsearch -exact -nocase $words $break_node] >= 0} {
+                    fail "$cell already has a port named $break_node"
+                }
+            }
+            lset words 1 ${cell}_tian
+            lappend words {*}$ports
             lappend output [join $words " "]
             continue
         }
         if {$inside && $first eq ".ends"} {
             set inside 0
+            lappend output ".ends ${cell}_tian"
+            continue
         }
-        if {$inside} {
-            foreach {instance gate node} {xrfp GP BREAK_P xrfn GN BREAK_N} {
-                if {$first eq $instance} {
-                    set pins [lrange $words 1 2]
-                    set position [lsearch -exact -nocase $pins $gate]
-                    if {$position < 0} {
-                        fail "[lindex $words 0] does not reach $gate"
-                    }
-                    lset words [expr {$position + 1}] $node
-                    lappend found $instance
+        if {$inside && ![string match {\**} $first]} {
+            foreach probe $probes {
+                lassign $probe instance positions node break_node
+                if {[lsearch -exact -nocase $words $break_node] >= 0} {
+                    fail "$cell already uses a node named $break_node"
                 }
+                if {$first ne $instance} {
+                    continue
+                }
+                set position {}
+                foreach candidate $positions {
+                    if {[string equal -nocase [lindex $words $candidate] $node]} {
+                        set position $candidate
+                        break
+                    }
+                }
+                if {$position eq ""} {
+                    fail "[lindex $words 0] of $cell does not reach $node"
+                }
+                lset words $position $break_node
+                lappend found $instance
             }
         }
         lappend output [join $words " "]
     }
-    if {[lsort $found] ne {xrfn xrfp}} {
-        fail "feedback resistors XRFP and XRFN not found in hoyvec_lna"
+
+    if {$seen != 1} {
+        fail "the netlist holds $seen subcircuits $cell, expected 1"
+    }
+    foreach probe $probes {
+        set instance [lindex $probe 0]
+        set count [llength [lsearch -all -exact $found $instance]]
+        if {$count != 1} {
+            fail "$cell holds $count instances [string toupper $instance], expected 1"
+        }
     }
     return $output
 }
 
-# Copy the top level as hoyvec_tian, whose LNA instance is the probed one,
-# so the filter, VM core, output stage, decoupling and wire loads stay those
-# of the product.
-proc probe_top {lines} {
+# Copy the top level as hoyvec_tian, whose LNA and bias instances are the
+# probed ones, so the filter, VM core, output stage, decoupling and wire loads
+# stay those of the product. A cell is {name pins ports}.
+proc probe_top {lines cells} {
+    set extra {}
+    foreach cell $cells {
+        lappend extra {*}[lindex $cell 2]
+    }
+
     set output {}
     set inside 0
-    set found 0
+    foreach cell $cells {
+        set found([lindex $cell 0]) 0
+    }
     foreach line $lines {
         set words [regexp -all -inline {\S+} $line]
         set first [string tolower [lindex $words 0]]
         if {$first eq ".subckt" && [string tolower [lindex $words 1]] eq "hoyvec"} {
             set inside 1
             lset words 1 hoyvec_tian
-            lappend words TIAN_BREAK_P TIAN_GATE_P TIAN_BREAK_N TIAN_GATE_N
+            lappend words {*}$extra
             lappend output [join $words " "]
             continue
         }
@@ -117,21 +161,27 @@ proc probe_top {lines} {
             if {[lsearch -nocase -regexp $words {^TIAN_}] >= 0} {
                 fail "the top level already uses a node named TIAN_*"
             }
-            if {[string tolower [lindex $words end]] eq "hoyvec_lna"} {
-                if {[llength $words] != 9} {
-                    fail "hoyvec_lna instance [lindex $words 0] has [expr {[llength $words] - 2}] pins, expected 7"
+            foreach cell $cells {
+                lassign $cell name pins ports
+                if {[string tolower [lindex $words end]] eq $name} {
+                    if {[llength $words] != $pins + 2} {
+                        fail "$name instance [lindex $words 0] has [expr {[llength $words] - 2}] pins, expected $pins"
+                    }
+                    set words [linsert [lrange $words 0 end-1] end {*}$ports ${name}_tian]
+                    incr found($name)
                 }
-                set words [linsert [lrange $words 0 end-1] end \
-                    TIAN_BREAK_P TIAN_GATE_P TIAN_BREAK_N TIAN_GATE_N hoyvec_lna_tian]
-                incr found
             }
         }
         if {$inside} {
             lappend output [join $words " "]
         }
     }
-    if {$found != 1} {
-        fail "the top level holds $found hoyvec_lna instances, expected 1"
+
+    foreach cell $cells {
+        set name [lindex $cell 0]
+        if {$found($name) != 1} {
+            fail "the top level holds $found($name) $name instances, expected 1"
+        }
     }
     return $output
 }
@@ -140,7 +190,17 @@ set top [file join circuits hoyvec.spice]
 if {![file readable $top]} {
     fail "cannot read $top"
 }
-set cells [concat [probe_lna [read_lines $netlist]] [list ""] [probe_top [read_lines $top]]]
+set lines [probe_cell [read_lines $netlist] hoyvec_lna {
+    {xrfp {1 2} GP BREAK_P}
+    {xrfn {1 2} GN BREAK_N}
+}]
+set lines [probe_cell $lines hoyvec_bias {
+    {xms {2} PO GATE_S}
+}]
+set cells [concat $lines [list ""] [probe_top [read_lines $top] {
+    {hoyvec_lna  7 {TIAN_BREAK_P TIAN_GATE_P TIAN_BREAK_N TIAN_GATE_N}}
+    {hoyvec_bias 7 {TIAN_GATE_S TIAN_PO}}
+}]]
 set probed [file join $workdir cells_tian.spice]
 set handle [open $probed w]
 puts $handle [join $cells "\n"]
@@ -186,9 +246,23 @@ foreach code $codes {
     }
 }
 
+# The bias loop is read once, at code 15, because the code moves no node of
+# the bias block (both codes gave the same T to four digits at tt). Its
+# dominant pole at PO lies in the tens of kHz, so its sweep starts at 10 Hz.
+lappend experiments \
+    "alter @ITP\[acmag\] = 0" \
+    "alter @ITN\[acmag\] = 0" \
+    "alter @VTB\[acmag\] = 1" \
+    "ac dec 40 10 5e10" \
+    "wrdata $workdir/tian_voltage_bias.txt v(BIAS_GATE) v(BIAS_PO)" \
+    "alter @VTB\[acmag\] = 0" \
+    "alter @ITB\[acmag\] = 1" \
+    "ac dec 40 10 5e10" \
+    "wrdata $workdir/tian_current_bias.txt i(VTB)"
+
 set deck [file join $workdir stability.sp]
 set handle [open $deck w]
-puts $handle "hoyvec_lna loop gain by Tian's method, with the chain as load
+puts $handle "hoyvec_lna and hoyvec_bias loop gains by Tian's method, with the chain as load
 
 .include $header
 .include $probed
@@ -205,13 +279,17 @@ RSN    SRCN    RFIN_N  50   noisy=0
 XDUT   VDD 0 RFIN_P RFIN_N OUTP OUTN
 +      P_I_B0 P_I_B1 P_I_B2 P_I_B3 P_I_SGN P_I_SGN_B
 +      P_Q_B0 P_Q_B1 P_Q_B2 P_Q_B3 P_Q_SGN P_Q_SGN_B
-+      BREAK_P GP BREAK_N GN  hoyvec_tian
++      BREAK_P GP BREAK_N GN BIAS_GATE BIAS_PO  hoyvec_tian
 
-* probes
-VTP    GP      BREAK_P  dc 0  ac 0
-VTN    GN      BREAK_N  dc 0  ac 0
-ITP    0       GP       dc 0  ac 0
-ITN    0       GN       dc 0  ac 0
+* LNA probes
+VTP    GP         BREAK_P    dc 0  ac 0
+VTN    GN         BREAK_N    dc 0  ac 0
+ITP    0          GP         dc 0  ac 0
+ITN    0          GN         dc 0  ac 0
+
+* bias probes, at the gate of XMS
+VTB    BIAS_GATE  BIAS_PO    dc 0  ac 0
+ITB    0          BIAS_GATE  dc 0  ac 0
 
 * control pins, codes set by alter, both signs positive
 VIB0   D_I_B0     0  0
@@ -266,7 +344,7 @@ foreach code $codes {
         lappend cases ${mode}_code$code
     }
 }
-foreach case $cases {
+foreach case [concat $cases bias] {
     file delete -force [file join $workdir tian_voltage_$case.txt] [file join $workdir tian_current_$case.txt]
 }
 puts "ngspice log: [deck::simulate $workdir stability.sp]"
@@ -276,7 +354,7 @@ puts "ngspice log: [deck::simulate $workdir stability.sp]"
 # ---------------------------------------------------------------------------
 
 set margins {}
-foreach case $cases {
+foreach case [concat $cases bias] {
     if {[catch {
         set voltage [tian::read_table [file join $workdir tian_voltage_$case.txt] 5]
         set current [tian::read_table [file join $workdir tian_current_$case.txt] 3]
@@ -284,17 +362,22 @@ foreach case $cases {
             error "sweeps of $case differ in length"
         }
         set gain($case) [tian::loop_gain $voltage $current]
-        dict set margins $case [tian::modulus_margin $gain($case)]
     } message]} {
         fail $message
     }
 }
 
 if {[catch {
+    foreach case $cases {
+        dict set margins $case [tian::modulus_margin $gain($case)]
+    }
     set worst [tian::worst $margins]
     foreach code $codes {
         set at_100($code) [tian::nearest $gain(dm_code$code) 1e8]
     }
+    set bias_margin [tian::modulus_margin $gain(bias)]
+    set at_10 [tian::nearest $gain(bias) 10]
+    set crossover [tian::crossover $gain(bias)]
 } message]} {
     fail $message
 }
@@ -308,3 +391,15 @@ foreach code $codes {
 }
 puts "worst loop: [lindex $worst 0]"
 puts [format "modulus_margin = %.4f" [lindex $worst 1]]
+
+# bias loop
+puts [format "bias_loop_gain_10hz_db = %.2f" [expr {20 * log10([complex::magnitude $at_10])}]]
+if {$crossover eq ""} {
+    puts "bias loop: |T| does not cross 1"
+} else {
+    lassign $crossover unity phase_margin count
+    puts [format "bias_loop_unity_mhz = %.3f" [expr {$unity / 1e6}]]
+    puts [format "bias_loop_phase_margin_deg = %.2f" $phase_margin]
+    puts [format "bias_loop_crossings = %d" $count]
+}
+puts [format "bias_loop_margin = %.4f" $bias_margin]

@@ -1,5 +1,5 @@
 * ---------------------------------------------------------------------------
-* hoyvec_bias.spice    constant-gm bias with start-up
+* hoyvec_bias.spice    constant-gm and supply-ratio bias
 * ---------------------------------------------------------------------------
 
 .subckt hoyvec_bias VDD VSS IB_LNA IB_VM IB_OUT VCM_VM VCM_OUT
@@ -35,7 +35,6 @@ XM5   IB_LNA PG   VDD   VDD   sky130_fd_pr__pfet_01v8   w=32   l=1    nf=8   ad=
 * 200 uA, so the gate of the 30 VM tail units recovers within a few ns after
 * a code change kicks it
 XM6   IB_VM  PG   VDD   VDD   sky130_fd_pr__pfet_01v8   w=128  l=1    nf=32  ad=18.56 as=19.72 pd=137.3 ps=145.9
-XM7   IB_OUT PG   VDD   VDD   sky130_fd_pr__pfet_01v8   w=32   l=1    nf=8   ad=4.64 as=5.8  pd=34.3 ps=42.9
 
 * ---------------------------------------------------------------------------
 * VGA common mode
@@ -53,17 +52,41 @@ XRR1  NR1   VSS   VSS         sky130_fd_pr__res_high_po w=1.41 l=28.8
 XCV1  VCM_VM VSS                sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * ---------------------------------------------------------------------------
+* Output-stage current
+* ---------------------------------------------------------------------------
+
+* The loop holds 0.55 VDD across RS, so IB_OUT follows VDD/R instead of the
+* 1/(mu R^2) of the beta multiplier. The output loads are the same poly, so
+* their drop stays near 0.6 V at every corner and the stage neither starves
+* its stack at 85 C and 1.71 V nor draws 40% more current where R is low.
+XRD1  VDD   VD    VSS         sky130_fd_pr__res_high_po w=0.69 l=56.7
+XRD2  VD    VSS   VSS         sky130_fd_pr__res_high_po w=0.69 l=69.3
+
+* error amplifier, biased from the beta multiplier
+XMA0  TA    NG    VSS   VSS   sky130_fd_pr__nfet_01v8   w=4    l=1    nf=1   ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMA1  NA    VS    TA    VSS   sky130_fd_pr__nfet_01v8   w=16   l=1    nf=4   ad=2.32 as=3.48 pd=17.2 ps=25.7
+XMA2  PO    VD    TA    VSS   sky130_fd_pr__nfet_01v8   w=16   l=1    nf=4   ad=2.32 as=3.48 pd=17.2 ps=25.7
+XMA3  NA    NA    VDD   VDD   sky130_fd_pr__pfet_01v8   w=4    l=1    nf=1   ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMA4  PO    NA    VDD   VDD   sky130_fd_pr__pfet_01v8   w=4    l=1    nf=1   ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 5.4 pF sets the dominant pole, about 60 deg of phase margin at every
+* corner with the 21.5 kohm node at VS as the second pole. PO follows VDD.
+XCA   PO    VDD               sky130_fd_pr__cap_mim_m3_1 w=52 l=52
+
+* 21.5 kohm sets 46 uA and the output tail to 5.8 mA at tt
+XMS   VS    PO    VDD   VDD   sky130_fd_pr__pfet_01v8   w=32   l=1    nf=8   ad=4.64 as=5.8  pd=34.3 ps=42.9
+XRS   VS    VSS   VSS         sky130_fd_pr__res_high_po w=1.41 l=91.1
+XM7   IB_OUT PO   VDD   VDD   sky130_fd_pr__pfet_01v8   w=32   l=1    nf=8   ad=4.64 as=5.8  pd=34.3 ps=42.9
+
+* ---------------------------------------------------------------------------
 * Output common mode
 * ---------------------------------------------------------------------------
 
-* The output pair device scaled to 400 uA, on a drop for its tail. VCM_OUT
-* carries the common-mode step that a code change puts through the output
-* coupling capacitors, so it runs at eight times the other references and has
-* no decoupling capacitor. About 1 kohm here settles that step within 10 ns.
-XM9   VCM_OUT PG  VDD   VDD   sky130_fd_pr__pfet_01v8   w=256  l=1    nf=64  ad=37.12 as=38.28 pd=274.6 ps=283.1
-XMR2  VCM_OUT VCM_OUT NR2 VSS sky130_fd_pr__nfet_01v8   w=11.16 l=0.15 nf=4  ad=1.618 as=2.427 pd=12.32 ps=18.48
-* 0.33 V at tt, VCM_OUT 1.23 V
-XRR2  NR2   VSS   VSS         sky130_fd_pr__res_high_po w=5.73 l=13.2
+* The cascode gates sit at VDD, so the pair's drain follows the supply. Taking
+* VCM_OUT as 0.77 VDD splits each supply step between the pair and the tail,
+* and no device is left with the whole of a 1.71 V supply at 85 C. The
+* divider's 1.3 kohm also takes the common-mode step of a code change.
+XRO1  VDD   VCM_OUT VSS       sky130_fd_pr__res_high_po w=1.41 l=5.36
+XRO2  VCM_OUT VSS VSS         sky130_fd_pr__res_high_po w=1.41 l=20.4
 
 * ---------------------------------------------------------------------------
 * Wire loads until drawn
@@ -73,5 +96,7 @@ CW1   PG    VSS   20f
 CW2   NG    VSS   10f
 CW3   VCM_VM VSS  10f
 CW4   VCM_OUT VSS 10f
+CW5   PO    VSS   5f
+CW6   VS    VSS   5f
 
 .ends hoyvec_bias

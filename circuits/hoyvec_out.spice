@@ -19,7 +19,8 @@ XRBN     GATEN  VCM_OUT  VSS  sky130_fd_pr__res_high_po  w=1.41  l=4.5
 * Tail mirror
 * ---------------------------------------------------------------------------
 * A narrower diode finger gives a ratio of 134, which sets 5.8 mA from 50 uA
-* at the tail's lower drain voltage.
+* at the tail's lower drain voltage. IB_OUT follows VDD/R, so the load drop
+* holds near 0.6 V at every corner.
 XDIODE   IB_OUT IB_OUT   VSS   VSS  sky130_fd_pr__nfet_01v8  w=2.7  l=0.3   nf=1   ad=0.783  as=0.783  pd=6.58    ps=6.58
 XTAIL    TAIL   IB_OUT   VSS   VSS  sky130_fd_pr__nfet_01v8  w=360  l=0.3   nf=120 ad=52.2   as=53.07  pd=394.8   ps=401.4
 
@@ -33,9 +34,10 @@ XTAIL    TAIL   IB_OUT   VSS   VSS  sky130_fd_pr__nfet_01v8  w=360  l=0.3   nf=1
 XINP     CASN   GATEP    TAIL  VSS  sky130_fd_pr__nfet_01v8  w=84   l=0.15  nf=12  ad=12.18  as=14.21  pd=87.48   ps=102.1
 XINN     CASP   GATEN    TAIL  VSS  sky130_fd_pr__nfet_01v8  w=84   l=0.15  nf=12  ad=12.18  as=14.21  pd=87.48   ps=102.1
 
-* Cascode gates sit at VDD, which leaves at least 0.12 V over Vdsat at ff.
-XCASN    OUTN   VDD      CASN  VSS  sky130_fd_pr__nfet_01v8  w=56   l=0.15  nf=8   ad=8.12   as=10.15  pd=58.32   ps=72.9
-XCASP    OUTP   VDD      CASP  VSS  sky130_fd_pr__nfet_01v8  w=56   l=0.15  nf=8   ad=8.12   as=10.15  pd=58.32   ps=72.9
+* Cascode gates sit at VDD. Twice the pair's width keeps their Vgs low, so
+* the pair's drain stays high enough at 1.71 V and 85 C.
+XCASN    OUTN   VDD      CASN  VSS  sky130_fd_pr__nfet_01v8  w=112  l=0.15  nf=16  ad=16.24  as=18.27  pd=116.6   ps=131.2
+XCASP    OUTP   VDD      CASP  VSS  sky130_fd_pr__nfet_01v8  w=112  l=0.15  nf=16  ad=16.24  as=18.27  pd=116.6   ps=131.2
 
 * ---------------------------------------------------------------------------
 * Loads

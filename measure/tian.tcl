@@ -110,3 +110,73 @@ proc tian::worst {margins} {
     }
     return $worst
 }
+
+# Unity-gain frequency, phase margin and crossing count of a loop gain, or
+# an empty list where |T| never crosses 1. The frequency is that of the
+# first crossing, and the margin is the smallest over every crossing.
+proc tian::crossover {gain} {
+    if {[llength $gain] < 2} {
+        return -code error "too few loop-gain points"
+    }
+    set last 0.0
+    foreach point $gain {
+        lassign $point frequency value
+        if {[llength $point] != 2 || [llength $value] != 2
+                || ![string is double -strict $frequency]
+                || ![string is double -strict [lindex $value 0]]
+                || ![string is double -strict [lindex $value 1]]} {
+            return -code error "garbled loop-gain point: $point"
+        }
+        if {[regexp -nocase {nan|inf} "$frequency $value"]} {
+            return -code error "loop-gain point is not finite: $point"
+        }
+        set magnitude [complex::magnitude $value]
+        if {!($frequency > $last)} {
+            return -code error "frequencies do not rise at $frequency Hz"
+        }
+        if {$magnitude == 0.0} {
+            return -code error "loop gain is zero at $frequency Hz"
+        }
+        set last $frequency
+    }
+
+    # The phase is unwrapped from the first point, so that point must be
+    # negative feedback. A loop whose T starts below zero would otherwise
+    # show a fair margin while it latches.
+    lassign [lindex $gain 0] frequency value
+    if {[lindex $value 0] <= 0} {
+        return -code error "loop gain at $frequency Hz is not negative feedback: $value"
+    }
+
+    set unity {}
+    set margin {}
+    set count 0
+    set previous {}
+    foreach point $gain {
+        lassign $point frequency value
+        set magnitude [complex::magnitude $value]
+        set phase [complex::degrees $value]
+        if {$previous ne ""} {
+            lassign $previous last_frequency last_magnitude last_phase
+            set phase [expr {$phase - 360.0 * round(($phase - $last_phase) / 360.0)}]
+            if {($last_magnitude >= 1.0) != ($magnitude >= 1.0)} {
+                set fraction [expr {log($last_magnitude) / (log($last_magnitude) - log($magnitude))}]
+                set crossing [expr {$last_frequency * pow($frequency / $last_frequency, $fraction)}]
+                set angle [expr {$last_phase + $fraction * ($phase - $last_phase)}]
+                set distance [expr {180.0 - abs($angle)}]
+                if {$unity eq ""} {
+                    set unity $crossing
+                }
+                if {$margin eq "" || $distance < $margin} {
+                    set margin $distance
+                }
+                incr count
+            }
+        }
+        set previous [list $frequency $magnitude $phase]
+    }
+    if {$count == 0} {
+        return {}
+    }
+    return [list $unity $margin $count]
+}

@@ -145,5 +145,110 @@ test tian-5.6 {a case without its margin fails} -body {
     tian::worst {dm_code0 0.95 cm_code0}
 } -returnCodes error -match glob -result {missing value*}
 
+# ---------------------------------------------------------------------------
+# Unity-gain crossing
+# ---------------------------------------------------------------------------
+
+# T = gain / product of (1 + jf/pole), 40 points a decade from 10 Hz to 10 GHz
+proc pole_loop {gain poles} {
+    set points {}
+    for {set step 0} {$step <= 360} {incr step} {
+        set frequency [expr {10.0 * pow(10, $step / 40.0)}]
+        set value [list $gain 0.0]
+        foreach pole $poles {
+            set value [complex::divide $value [list 1.0 [expr {$frequency / $pole}]]]
+        }
+        lappend points [list $frequency $value]
+    }
+    return $points
+}
+
+# points given as {frequency magnitude phase_deg}
+proc polar_loop {points} {
+    lmap point $points {
+        lassign $point frequency magnitude phase
+        set angle [expr {$phase * $::pi / 180}]
+        list $frequency [list [expr {$magnitude * cos($angle)}] [expr {$magnitude * sin($angle)}]]
+    }
+}
+
+# The crossing lies at pole * sqrt(gain^2 - 1), 10.0 MHz, with 90.06 degrees.
+test tian-6.1 {one pole, unity frequency in MHz and phase margin} -body {
+    lassign [tian::crossover [pole_loop 1000 {1e4}]] unity margin count
+    list [expr {$unity / 1e6}] $margin $count
+} -match within -result {{9.999995 90.057 1} 0.05}
+
+# Solved by bisection on the exact T: 9.102 MHz and 65.59 degrees.
+test tian-6.2 {two poles, unity frequency in MHz and phase margin} -body {
+    lassign [tian::crossover [pole_loop 1000 {1e4 2e7}]] unity margin count
+    list [expr {$unity / 1e6}] $margin $count
+} -match within -result {{9.1018 65.593 1} 0.05}
+
+test tian-6.3 {a loop of the wrong sign fails} -body {
+    tian::crossover [pole_loop -1000 {1e4}]
+} -returnCodes error -match glob -result {loop gain at 10.0 Hz is not negative feedback*}
+
+# Crossings at 1.41, 2.83 and 5.66 MHz with margins of 140, 80 and 20 degrees.
+test tian-6.4 {smallest margin over three crossings, smallest last} -body {
+    lassign [tian::crossover [polar_loop {
+        {1e5 10 -10} {1e6 2 -30} {2e6 0.5 -50} {4e6 2 -150} {8e6 0.5 -170}
+    }]] unity margin count
+    list [expr {$unity / 1e6}] $margin $count
+} -match within -result {{1.41421 20 3} 1e-3}
+
+# The same crossings with margins of 20, 65 and 130 degrees.
+test tian-6.5 {smallest margin over three crossings, smallest first} -body {
+    lassign [tian::crossover [polar_loop {
+        {1e5 10 -10} {1e6 2 -150} {2e6 0.5 -170} {4e6 2 -60} {8e6 0.5 -40}
+    }]] unity margin count
+    list [expr {$unity / 1e6}] $margin $count
+} -match within -result {{1.41421 20 3} 1e-3}
+
+# The phase steps from -170 to +160 degrees, which is -200 unwrapped, so the
+# crossing sits at -185 degrees.
+test tian-6.6 {a phase past -180 degrees gives a negative margin} -body {
+    lindex [tian::crossover [polar_loop {{1e5 10 -10} {1e6 2 -170} {2e6 0.5 160}}]] 1
+} -match within -result {-5 1e-9}
+
+test tian-6.7 {a loop that stays under 1 has no crossing} -body {
+    tian::crossover [pole_loop 0.5 {1e4}]
+} -result {}
+
+test tian-6.8 {a garbled point fails} -body {
+    tian::crossover {{1e5 {1 0}} {2e5 {0.5 x}}}
+} -returnCodes error -match glob -result {garbled loop-gain point*}
+
+test tian-6.9 {a point without its value fails} -body {
+    tian::crossover {{1e5 {1 0}} {2e5}}
+} -returnCodes error -match glob -result {garbled loop-gain point*}
+
+test tian-6.10 {a NaN fails} -body {
+    tian::crossover {{1e5 {2 0}} {2e5 {NaN 0}}}
+} -returnCodes error -match glob -result {loop-gain point is not finite*}
+
+test tian-6.11 {frequencies that fall fail} -body {
+    tian::crossover {{2e5 {2 0}} {1e5 {0.5 0}}}
+} -returnCodes error -match glob -result {frequencies do not rise*}
+
+test tian-6.12 {a single point fails} -body {
+    tian::crossover {{1e5 {2 0}}}
+} -returnCodes error -result {too few loop-gain points}
+
+# ---------------------------------------------------------------------------
+# Known loop through ngspice
+# ---------------------------------------------------------------------------
+
+# The case deck's loop has T = 7.5 / ((1 + jf/15.92 kHz) (1 + jf/212.2 kHz)).
+# Its exact unity frequency is 105.66 kHz with 72.10 degrees of margin, and
+# its smallest |1 + T| on the sweep's grid is 0.7999.
+test tian-7.1 {gain, unity frequency in kHz, phase margin and modulus margin of the case loop} -body {
+    set gain [tian::loop_gain \
+        [tian::read_table [case tian_rc_voltage.txt] 5] \
+        [tian::read_table [case tian_rc_current.txt] 3]]
+    lassign [tian::crossover $gain] unity margin count
+    list [complex::magnitude [tian::nearest $gain 10]] [expr {$unity / 1e3}] $margin \
+        [tian::modulus_margin $gain] $count
+} -match within -result {{7.5 105.66 72.10 0.7999 1} 0.01}
+
 file delete -force $work
 cleanupTests
