@@ -238,16 +238,26 @@ nodes or held a block alone. Those runs are not recorded.
    set to the finger count, and matches signoff's own extraction within
    0.0002 dB and 0.0011 degrees on the chain.
 
-8.8 Model bin of a multi-finger device
-   ngspice picks the kit's model bin from the instance width, also when nf
-   is given. A 40.5 um tail with 27 fingers therefore runs in the bin of a
-   40.5 um device, while the drawn 1.5 um fingers run in their own, and at
-   the same bias the two differ by 17% in drain current. Every schematic
-   in ``circuits/`` writes its devices as the whole width with nf, so the
-   undrawn blocks are simulated in wider bins than they will be drawn.
-   This is left as it is until those blocks are drawn, and it is one cause
-   of the difference between the VM core's schematic and extracted
-   figures.
+8.8 Multi-finger devices written with nf
+   Every schematic in ``circuits/`` writes a device as its whole width
+   with nf, while the extracted VM core gives each device its finger width
+   with m (8.7). In a scratch run in plain ngspice, with the kit's library
+   and neither the hsa compatibility mode nor wnflag, the VM tail unit
+   (w=40.5 nf=27, l=0.5) drew 15% more current than 27 fingers of 1.5 um
+   at the same bias. With either of them set the two agreed, so the model
+   bin was picked from the whole width. The sign-off header runs in the
+   hsa mode, as its run log reports. The finger_bins bench holds both
+   writings at the tail's gate and drain voltage of state 1 (0.79 and
+   0.29 V at tt). Run with ``signoff sim signoff/hoyvec.toml finger_bins
+   --samples 0`` at tt, it gives 259.26 uA for both, and a scratch copy
+   with wnflag=1 added changes no figure at any corner.
+
+   At ss and ff the two writings still differ, by +7.8% (70.10 against
+   65.00 uA) and -2.7% (500.16 against 514.28 uA). The kit scales its
+   corner threshold shift with the instance's w, so a device written with
+   nf is shifted as one wide device, 4.0 mV less than its fingers. The
+   undrawn blocks therefore see slightly milder process corners than they
+   will once drawn. This is left until they are drawn.
 
 9. Behavioural model
 --------------------
