@@ -82,11 +82,13 @@ XM7   IB_OUT PO   VDD   VDD   sky130_fd_pr__pfet_01v8   w=32   l=1    nf=8   ad=
 * ---------------------------------------------------------------------------
 
 * The cascode gates sit at VDD, so the pair's drain follows the supply. Taking
-* VCM_OUT as 0.77 VDD splits each supply step between the pair and the tail,
+* VCM_OUT as 0.78 VDD splits each supply step between the pair and the tail,
 * and no device is left with the whole of a 1.71 V supply at 85 C. The
-* divider's 1.3 kohm also takes the common-mode step of a code change.
-XRO1  VDD   VCM_OUT VSS       sky130_fd_pr__res_high_po w=1.41 l=5.36
-XRO2  VCM_OUT VSS VSS         sky130_fd_pr__res_high_po w=1.41 l=20.4
+* divider's 0.46 kohm takes the common-mode step that a code change puts
+* through the coupling capacitors, so the gates return with a time constant
+* near 2 ns.
+XRO1  VDD   VCM_OUT VSS       sky130_fd_pr__res_high_po w=5.73 l=9.15
+XRO2  VCM_OUT VSS VSS         sky130_fd_pr__res_high_po w=5.73 l=35.96
 
 * ---------------------------------------------------------------------------
 * Wire loads until drawn
