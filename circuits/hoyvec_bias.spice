@@ -32,23 +32,28 @@ XMS3  SU    NG    VSS   VSS   sky130_fd_pr__nfet_01v8   w=4    l=1    nf=1   ad=
 * ---------------------------------------------------------------------------
 
 XM5   IB_LNA PG   VDD   VDD   sky130_fd_pr__pfet_01v8   w=32   l=1    nf=8   ad=4.64 as=5.8  pd=34.3 ps=42.9
-* 200 uA, so the gate of the 30 VM tail units recovers within a few ns after
-* a code change kicks it
-XM6   IB_VM  PG   VDD   VDD   sky130_fd_pr__pfet_01v8   w=128  l=1    nf=32  ad=18.56 as=19.72 pd=137.3 ps=145.9
+* 300 uA, of which the helper diode DV takes a third and the VM core's own
+* diode the rest, so the unit current is unchanged and the gate of the 30 VM
+* tail units recovers faster after a code change kicks it
+XM6   IB_VM  PG   VDD   VDD   sky130_fd_pr__pfet_01v8   w=192  l=1    nf=48  ad=27.84 as=29.0 pd=205.9 ps=214.5
+XDV   IB_VM  IB_VM VSS  VSS   sky130_fd_pr__nfet_01v8   w=14   l=0.5  nf=10  ad=2.03 as=2.436 pd=16.9 ps=20.28
 
 * ---------------------------------------------------------------------------
 * VGA common mode
 * ---------------------------------------------------------------------------
 
-* MR1 is the VGA pair device scaled to 50 uA at its current density. RR1
-* matches RB, so its drop tracks the tail and switch overdrives, and VCM_VM
-* follows both Vth and overdrive through the corners.
-XM8   VCM_VM PG   VDD   VDD   sky130_fd_pr__pfet_01v8   w=32   l=1    nf=8   ad=4.64 as=5.8  pd=34.3 ps=42.9
-XMR1  VCM_VM VCM_VM NR1 VSS   sky130_fd_pr__nfet_01v8   w=1.85 l=0.15 nf=1   ad=0.537 as=0.537 pd=4.28 ps=4.28
-* 0.33 V at tt, VCM_VM 1.23 V. This splits the window between the tail
-* (110 mV over Vdsat at fs, 1.71 V, 85 C, res low) and the pair, whose drain
-* follows VDD (50 mV at the same crossing).
-XRR1  NR1   VSS   VSS         sky130_fd_pr__res_high_po w=1.41 l=28.8
+* MR1 is the VGA pair device at its current density on a small drop, so VX
+* sits near the lowest VCM_VM that leaves the tail and switch their overdrive.
+* The highest follows VDD, because the pair's drain sits one quad Vgs under
+* the sign pins. RV1 and RV2 put VCM_VM 0.43 of the way from VX to VDD, about
+* mid-window at every corner: 220 mV each side at tt, ss and ff, and 75 mV at
+* fs, 1.71 V, 85 C, res low, where a ground-referred replica left the pair
+* 50 mV.
+XM8   VX    PG    VDD   VDD   sky130_fd_pr__pfet_01v8   w=32   l=1    nf=8   ad=4.64 as=5.8  pd=34.3 ps=42.9
+XMR1  VX    VX    NR1   VSS   sky130_fd_pr__nfet_01v8   w=1.85 l=0.15 nf=1   ad=0.537 as=0.537 pd=4.28 ps=4.28
+XRR1  NR1   VSS   VSS         sky130_fd_pr__res_high_po w=1.41 l=4
+XRV1  VDD   VCM_VM VSS        sky130_fd_pr__res_high_po w=0.69 l=40
+XRV2  VCM_VM VX   VSS         sky130_fd_pr__res_high_po w=0.69 l=30
 XCV1  VCM_VM VSS                sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * ---------------------------------------------------------------------------
@@ -100,5 +105,6 @@ CW3   VCM_VM VSS  10f
 CW4   VCM_OUT VSS 10f
 CW5   PO    VSS   5f
 CW6   VS    VSS   5f
+CW7   VX    VSS   5f
 
 .ends hoyvec_bias
