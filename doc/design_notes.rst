@@ -35,6 +35,49 @@ nodes or held a block alone. Those runs are not recorded.
    pair runs further from triode at every corner, and the VM core gained
    0.6 dB at tt.
 
+1.4 Output-stage current against the supply and the resistor corner
+   The output stage took its tail from the beta multiplier, whose current
+   follows 1/(mu R^2), and its cascode gates sit at VDD. At fs, 1.71 V,
+   85 C, res low, the tail ran at 8.4 mA against 5.8 mA at tt, the loads
+   dropped 0.77 V and the pair was left 44 mV over Vdsat (margin bench on
+   commit eab53b0, ``runs/noise_attempts.md`` section 5). IB_OUT now comes
+   from a loop that holds 0.55 VDD across a poly resistor, so the load drop
+   stays near 0.6 V, and VCM_OUT is a fixed fraction of VDD (5.4). The
+   output stage's smallest margin at that crossing rose from 44 to 138 mV,
+   and to 157 mV with the divider of 5.5.
+
+1.5 Error amplifier tail in triode
+   The first loop compared VDD/3 on a pmos input pair. With the pair's
+   bulk at VDD, its sources sat 59 mV under VDD at tt, the tail was in
+   triode at every corner, and at ss the amplifier carried under 1 uA. The
+   margin bench found it. The pair is now nmos, on a tail mirrored from the
+   beta multiplier's diode, with both inputs at 0.55 VDD.
+
+1.6 Phase margin of the current loop
+   With 1.8 pF on the amplifier output the loop crossed over near 60 MHz
+   with 33 to 36 degrees of phase margin (|1 + T| of 0.44 to 0.47), under
+   the 0.5 of the project's row. The second pole is the 21.5 kohm node at
+   VS. XCA is now 5.4 pF, which gives 0.71 at ff and 0.73 at ss
+   (stability bench).
+
+1.7 The VDD/R law in the VM core
+   The same law applied to the VM tail units as well (a scratch run with
+   ideal current sources standing in for the bias outputs) lowered the
+   power at ff from 63.4 to 57.5 mW, but raised the noise figure there from
+   7.80 to 8.04 dB, over the limit, because the VM pairs lose gm where R is
+   low and the devices hot. The VM core keeps the constant-gm law, and the
+   power at ff is recorded against its 55 mW target instead.
+
+1.8 VGA common mode centred in its window
+   The replica of 1.3 tracked the tail's bound only. The pair's bound
+   follows VDD, so at fs, 1.71 V, 85 C, res low the pair was left 48 to
+   57 mV and the slowest settings took 37 ns to settle, while tt, ss and
+   ff kept over 300 mV on the pair. VCM_VM is now taken 0.43 of the way
+   from the replica's node to VDD by two poly resistors, which moves it
+   with both bounds. The VM core's smallest margin is about 220 mV at tt,
+   ss and ff and 78 mV at that crossing, where the settling time fell to
+   9.9 ns (``runs/settling_attempts.md``).
+
 2. LNA
 ------
 
@@ -114,6 +157,24 @@ nodes or held a block alone. Those runs are not recorded.
    pulls the source to VDD while the bit is low. It is off while the bit
    is high, and the worst error at 10 ns fell from 0.20 to 0.08 dB.
 
+4.6 Summing load against the noise figure
+   The output stage referred 0.6 to 0.7 to the noise factor, because the VM
+   core gave only about +3.5 dB into it. The quads kept over 300 mV of
+   margin at every crossing, so the summing load was raised from 220 to
+   294 ohm a leg. The VM core gives 5.0 dB at tt (vm_gain, extracted), and
+   the noise figure fell by 0.19 to 0.38 dB at every corner and crossing
+   (``runs/noise_attempts.md`` section 5). IP1dB at ss moved from -19.5 to
+   -20.3 dBm.
+
+4.7 Tail-mirror gate kick at the slow and hot crossing
+   As in 4.4, when many units switch on, their tail drains jump and couple
+   into the shared gate, IB_VM, and the gain reads high until it recovers. At ss,
+   1.71 V, 85 C, res high, where the beta multiplier's current is lowest,
+   the error at 10 ns reached 0.20 dB. A helper diode of half the core's
+   own diode now sits on IB_VM in the bias block, with IB_VM raised to
+   300 uA, so the unit current is unchanged and the node's conductance is
+   half as large again. The error there fell to 0.14 dB.
+
 5. Output stage
 ---------------
 
@@ -137,6 +198,23 @@ nodes or held a block alone. Those runs are not recorded.
    series and 1.8 pF of decoupling, with a time constant near 30 ns. The
    replica now runs at 400 uA on 820 ohm with no decoupling capacitor,
    which puts the time constant near 3 ns.
+
+5.4 Output pair margin following the supply
+   With the cascode gates at VDD and VCM_OUT from a replica stacked on
+   ground, every supply step went to the pair's Vds. The cascodes are now
+   twice the pair's width, for a lower Vgs, and VCM_OUT is 0.78 VDD from a
+   poly divider, which splits a supply step between the pair and the tail.
+   The stage keeps at least 146 mV on every device at every corner and
+   crossing (margin bench, ``runs/noise_attempts.md`` section 5), and IP1dB
+   at ss moved from -20.1 to -19.5 dBm before the summing load of 4.6 was
+   raised.
+
+5.5 Common-mode step on the gates, again
+   The larger summing load of 4.6 makes each code change step the summing
+   node's common mode by half as much again. With VCM_OUT on the divider's
+   1.3 kohm, the settling error at 10 ns rose to 0.14 dB at tt and 0.31 dB
+   at fs, 1.71 V, 85 C. The divider is now 0.46 kohm (0.6 mW more), and the
+   gates return with a time constant near 2 ns.
 
 6. Chain
 --------
