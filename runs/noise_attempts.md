@@ -70,3 +70,51 @@ The third attempt is in the LNA (commit 757f45a). The feedback resistor went fro
 | ff | 1.28 | 0.98 | 1.86 | 0.69 | 7.80 |
 
 Figures it moved, tt, ss and ff, extracted: maximum gain 18.99 dB at tt and 18.05 dB at ff; IP1dB -20.11 dBm at ss; S11 -7.05, -5.89 and -8.26 dB; supply power 43.3 mW at tt. The row is met at every locked corner with 0.20 dB of margin at ff. The 7.5 dB target at ff is missed by 0.30 dB. At the crossings (`runs/crossings.md`, extracted core) the noise figure is 5.70 to 9.32 dB, over 8 dB at five of the nine, all at 85 C.
+
+## 5. Crossings with the output stage and the VM references reworked
+
+The row above holds at the locked corners. Its own crossing row (`crossing_noise_85c` in `signoff/pending`) asks for at most 8 dB at every crossing of `runs/crossings.md`, and the noise figure at ff has a target of 7.5 dB. The design review of the drawn core traced the worst crossings to headroom: at fs, 1.71 V, 85 C, res low the output pair sat 44 mV and the VM pair 57 mV over Vdsat, because the output stage's current followed the beta multiplier's 1/(mu R^2) and both common modes were referred to ground while the pairs' drains follow VDD. Three more attempts were made, each a commit. Every figure in this section comes from `signoff sim` on a clean export of the named commit (`git archive`), built with `make pins model layout extract`, with the VM core extracted and the other blocks schematic, at the locked corners and at the nine crossings of `runs/crossings.md` added to a scratch copy of the limits file, without mismatch samples. The margin is the smallest vds - vdsat of the operating-margin bench (`benches/margin.tcl`), which was also run on the commit before the attempts (eab53b0) for the first column. The noise figures of that commit are those of `runs/crossings.md` as recorded from it.
+
+- Attempt 1, commit e9bdc73: the output stage's tail current from a loop that holds 0.55 VDD across a poly resistor, so it follows VDD/R, VCM_OUT at 0.77 VDD from a poly divider, and the cascodes twice as wide.
+- Attempt 2, commit 87a6408: the summing load raised from 220 to 294 ohm a leg, for more VM gain ahead of the output stage, and VCM_OUT from a 0.46 kohm divider, which the larger common-mode steps of the summing node needed for settling.
+- Attempt 3, commit a60bfab: VCM_VM taken 0.43 of the way from its replica to VDD, so it stays mid-window between the tail's bound and the pair's bound, which follows VDD, and a helper diode on the VM tail-mirror gate.
+
+Noise figure (dB), worst of states 0 and 1:
+
+| Corner | Before (eab53b0) | Attempt 1 | Attempt 2 | Attempt 3 |
+|---|---|---|---|---|
+| tt | 7.39 | 7.39 | 7.13 | 7.16 |
+| ss | 6.91 | 6.85 | 6.61 | 6.63 |
+| ff | 7.80 | 7.84 | 7.56 | 7.59 |
+| ss_hot (ss, 1.71 V, 85 C, res high) | 9.18 | 9.20 | 8.88 | 8.93 |
+| ff_low_supply (ff, 1.71 V, 85 C, res low) | 8.29 | 8.32 | 8.00 | 8.01 |
+| ff_res_high (ff, 1.89 V, 85 C, res high) | 8.04 | 8.07 | 7.82 | 7.84 |
+| ss_res_low (ss, 1.71 V, -40 C, res low) | 6.64 | 6.61 | 6.34 | 6.38 |
+| ff_cold (ff, 1.89 V, -40 C, res low) | 5.70 | 5.67 | 5.47 | 5.48 |
+| sf (1.8 V, 27 C) | 7.36 | 7.36 | 7.10 | 7.10 |
+| fs (1.8 V, 27 C) | 7.44 | 7.44 | 7.18 | 7.24 |
+| tt_hot (tt, 1.8 V, 85 C, res low) | 8.43 | 8.45 | 8.12 | 8.15 |
+| fs_low_supply (fs, 1.71 V, 85 C, res low) | 9.32 | 9.18 | 8.80 | 8.63 |
+
+Supply power (mW) and the smallest operating margin (mV) over every conducting signal-path device, whole chain at max and min gain:
+
+| Corner | Power before | Attempt 1 | Attempt 2 | Attempt 3 | Margin before | Attempt 1 | Attempt 2 | Attempt 3 |
+|---|---|---|---|---|---|---|---|---|
+| tt | 43.3 | 43.3 | 44.1 | 44.5 | 133 | 138 | 138 | 173 |
+| ss | 28.4 | 30.2 | 30.8 | 31.1 | 111 | 118 | 118 | 137 |
+| ff | 63.4 | 60.8 | 61.7 | 62.4 | 118 | 156 | 155 | 159 |
+| ss_hot | 39.6 | 38.0 | 38.6 | 38.7 | 125 | 125 | 125 | 130 |
+| ff_low_supply | 53.6 | 50.4 | 51.1 | 51.6 | 120 | 115 | 115 | 115 |
+| ff_res_high | 42.6 | 42.1 | 42.8 | 43.4 | 157 | 149 | 147 | 147 |
+| ss_res_low | 41.3 | 42.5 | 43.3 | 43.6 | 110 | 107 | 107 | 107 |
+| ff_cold | 44.7 | 47.7 | 48.7 | 49.6 | 143 | 143 | 143 | 216 |
+| sf | 42.4 | 42.5 | 43.3 | 44.0 | 140 | 140 | 140 | 155 |
+| fs | 44.2 | 44.1 | 44.8 | 45.0 | 125 | 136 | 135 | 151 |
+| tt_hot | 61.3 | 58.0 | 58.8 | 59.2 | 122 | 132 | 131 | 137 |
+| fs_low_supply | 57.2 | 53.3 | 54.1 | 54.0 | 44 | 57 | 48 | 76 |
+
+Other figures it moved, tt, ss and ff: maximum gain 18.97, 19.45 and 17.85 dB after attempt 1, 20.52, 20.91 and 19.45 dB after attempt 2, and 20.40, 20.82 and 19.32 dB after attempt 3 (18.99, 18.76 and 18.05 dB before). IP1dB -17.99, -19.52 and -16.37 dBm after attempt 1, -18.78, -20.38 and -17.65 dBm after attempt 2, and -18.69, -20.24 and -17.56 dBm after attempt 3 (-17.72, -20.11 and -16.07 dBm before), so it stays more than 3 dB inside its -24 dBm limit. S11 did not move (-7.05, -5.89 and -8.26 dB).
+
+The first attempt put every output-stage device at least 138 mV over Vdsat at every corner and crossing, where it had been 44 mV, and took 2.6 to 3.9 mW off the hot, low-resistance corners. It moved the noise figure by 0.14 dB at fs, 1.71 V, 85 C and by 0.06 dB or less elsewhere, because the VM pair there was still at the edge of saturation, and the VM core's noise, not the output stage's, leads at every 85 C crossing. The second attempt took 0.19 to 0.38 dB off every corner and crossing. The third moved VCM_VM into the middle of its window, which raised the VM core's smallest margin from 118 to 155 mV to about 220 mV at tt, ss and ff and from 48 to 78 mV at fs, 1.71 V, 85 C, and took 0.17 dB off that crossing. It put up to 0.06 dB back elsewhere.
+
+The row is still missed at four crossings of 85 C: 8.93 dB at ss_hot, 8.63 dB at fs_low_supply, 8.15 dB at tt_hot and 8.01 dB at ff_low_supply. The best worst-crossing figure of the three attempts is 8.88 dB (attempt 2, ss_hot), and attempt 3 was kept for its margins and its settling (`runs/settling_attempts.md`). The 7.5 dB target at ff is missed by 0.09 dB (7.59 dB). The noise at the res-high crossings follows from the constant-gm law, which gives every device a gm in proportion to 1/R, so a res-high corner at 85 C loses about 16% of gm where the noise temperature is 20% higher. Buying that back needs more current, and 0.5 mW is left at tt.
