@@ -318,3 +318,128 @@ below with what became of it.
      - low
      - Recorded as the price of the noise figure (R3-4).
      - ac bench, s11_db, as in R3-4.
+
+6. Review of the drawn core and the model
+-----------------------------------------
+
+The landed design, with the VM core drawn and extracted and the model in,
+was reviewed by reading every circuit, bench, record and document, and by
+runs on copies of the design. The findings below were taken up together
+with the review of the next plan (section 7). Results are from the runs
+named in the last column, with the VM core extracted and the other blocks
+schematic, and the attempts are recorded in ``runs/noise_attempts.md``
+section 5 and ``runs/settling_attempts.md``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - R8-1
+     - Output-stage headroom followed the supply. The output pair kept
+       321 mV over Vdsat at tt but 44 mV at fs, 1.71 V, 85 C, res low,
+       where the tail ran at 8.4 mA, and the two pending crossing rows
+       sat at such corners.
+     - high
+     - The output stage's current follows VDD/R from a new loop in the
+       bias block, VCM_OUT is 0.78 VDD from a poly divider, and the
+       cascodes are twice as wide. VCM_VM is taken mid-window between its
+       tail bound and its pair bound, which follows VDD.
+     - Row operating_margin (margin bench, every conducting signal-path
+       device of the whole chain at max and min gain): at least 137 mV at
+       tt, ss and ff, and 76 mV at fs, 1.71 V, 85 C (44 mV before), in
+       ``runs/crossings.md``. The noise and settling crossing rows below.
+   * - R8-2
+     - Power spread from 28.4 mW (ss) to 63.4 mW (ff) under the
+       constant-gm law.
+     - high
+     - In part. The output stage follows VDD/R. The same law in the VM
+       core gave 57.5 mW at ff but 8.04 dB of noise figure there, over the
+       limit, so the VM core keeps the constant-gm law (P9-1).
+     - power bench at every corner and crossing, ``runs/crossings.md``:
+       62.4 mW at ff and 59.2 mW at tt, 85 C, against the 55 mW target,
+       missed. 44.5 mW at tt against the 45 mW row.
+   * - R8-3
+     - The link budget took the voltage gain into the mixer model as a
+       power gain into a 16-way combiner.
+     - high
+     - The cascade ends at the mixer input that the benches load Hoyvec
+       with. The gain's definition and the transducer gain are stated, the
+       mixer's noise is an assumed input noise density, and the combiner
+       leaves the table for want of a bench at its port.
+     - ``doc/link_budget.tcl``, which reads Hoyvec's figures from
+       ``runs/signoff.md``, and datasheet section 5.
+   * - R8-4
+     - Design note 8.8 claimed a 17% current difference between a device
+       written as whole width with nf and its fingers.
+     - medium
+     - Note rewritten from a bench under the sign-off header.
+     - finger_bins bench: equal drain currents at tt, and 4 mV of
+       threshold difference at ss and ff from the kit's corner shift.
+   * - R8-5
+     - The model was compared with the chain only at its fit points.
+     - medium
+     - The model bench compares also the eight min-gain states and eight
+       off-table signed pairs, and the row takes the worst. The fit is
+       unchanged.
+     - Row model_agreement, ``runs/signoff.md``.
+   * - R8-6
+     - The min-gain states had no error rows, and the start-up bench
+       loaded the references with stand-in diodes.
+     - medium
+     - Rows rms_phase_error_min and rms_gain_error_min at every corner.
+       The start-up bench starts two whole chains and takes the worst
+       ratio of every bias output, the beta multiplier's node and the
+       supply current.
+     - ``runs/signoff.md``.
+   * - R8-7
+     - Unequal I-to-Q couplings of the VM core's input buses.
+     - low
+     - Not taken here. It goes with the drawing of the front end.
+     - Open.
+
+7. Review of the plan for the headroom, front-end and macro work
+---------------------------------------------------------------
+
+The plan for the next three steps was reviewed by reading, against the
+records and the sign-off tool's help. The findings that bear on this step
+are below. P9-3 and P9-4 bear on the drawing of the other blocks and stay
+open for it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - P9-1
+     - A 52 mW power row at ff would cost the noise figure, which has
+       little margin there.
+     - high
+     - Power at ff and the crossings is recorded against a 55 mW target
+       and never bought with noise figure. The new law went to the output
+       stage only (R8-2).
+     - noise bench: 7.59 dB at ff against the 7.5 dB target, missed by
+       0.09 dB, and 7.16 dB at tt. Power as in R8-2.
+   * - P9-2
+     - A margin row that probes devices by name fails once a block is
+       drawn, because extraction renumbers devices.
+     - high
+     - The margin bench walks the sign-off netlist that it is given and
+       picks devices by what they connect to, so a drawn block's
+       capacitance-only extraction serves as well as its schematic.
+     - Row operating_margin, as in R8-1.
+   * - P9-5
+     - The start-up row read only the beta multiplier's node.
+     - medium
+     - The start-up figure is the worst cold-over-forced ratio of every
+       bias output, the beta multiplier's node and the supply current, in
+       the whole chain.
+     - Row bias_startup, ``runs/signoff.md``.
