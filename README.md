@@ -16,26 +16,34 @@ The table below is from the signoff run recorded in `runs/signoff.md` at the cor
 
 | Figure | Limit | tt | ss | ff | Status | Source | Worst crossing |
 |---|---|---|---|---|---|---|---|
-| Maximum gain, 2.40-2.48 GHz (dB) | at least 8 | 18.99 | 18.76 | 18.05 | met | extracted core, `runs/signoff.md` | 13.08 (fs, 1.71 V, 85 C) |
-| RMS phase error (deg) | at most 8 | 0.59 | 0.77 | 1.31 | met | extracted core, `runs/signoff.md` | 1.78 |
-| RMS phase error, 30 mismatch samples at tt (deg) | at most 8 | 0.90 worst |  |  | met | extracted core, `runs/signoff.md` |  |
-| RMS gain error (dB) | at most 1.2 | 0.28 | 0.32 | 0.31 | met | extracted core, `runs/signoff.md` | 0.36 |
-| Gain control range (dB) | at least 10 | 12.72 | 12.80 | 12.61 | met | extracted core, `runs/signoff.md` | 12.41 |
-| Input 1 dB compression (dBm) | at least -24 | -17.72 | -20.11 | -16.07 | met | extracted core, `runs/signoff.md` | -20.09 |
-| Noise figure at 2.44 GHz (dB) | at most 8 | 7.39 | 6.91 | 7.80 | met | extracted core, `runs/signoff.md` | 9.32 (fs, 1.71 V, 85 C), over 8 at 5 of 9 |
-| Supply power (mW) | at most 45 at tt | 43.3 | 28.4 | 63.4 | met | extracted core, `runs/signoff.md` (tt) and `runs/crossings.md` (ss, ff) | 61.3 (tt, 85 C) |
+| Maximum gain, 2.40-2.48 GHz (dB) | at least 8 | 20.40 | 20.82 | 19.32 | met | extracted core, `runs/signoff.md` | 16.86 (fs, 1.71 V, 85 C) |
+| RMS phase error (deg) | at most 8 | 0.52 | 0.76 | 1.30 | met | extracted core, `runs/signoff.md` | 1.78 |
+| RMS phase error, 30 mismatch samples at tt (deg) | at most 8 | 0.92 worst |  |  | met | extracted core, `runs/signoff.md` |  |
+| RMS gain error (dB) | at most 1.2 | 0.25 | 0.31 | 0.27 | met | extracted core, `runs/signoff.md` | 0.34 |
+| RMS phase error, min-gain states (deg) | at most 8 | 0.52 | 1.56 | 1.95 | met | extracted core, `runs/signoff.md` | 2.47 |
+| RMS gain error, min-gain states (dB) | at most 1.2 | 0.23 | 0.27 | 0.29 | met | extracted core, `runs/signoff.md` | 0.31 |
+| Gain control range (dB) | at least 10 | 12.63 | 12.73 | 12.44 | met | extracted core, `runs/signoff.md` | 12.38 |
+| Input 1 dB compression (dBm) | at least -24 | -18.69 | -20.24 | -17.56 | met | extracted core, `runs/signoff.md` | -20.30 |
+| Noise figure at 2.44 GHz (dB) | at most 8 | 7.16 | 6.63 | 7.59 | met | extracted core, `runs/signoff.md` | 8.93 (ss, 1.71 V, 85 C, res high), over 8 at 4 of 9 |
+| Supply power (mW) | at most 45 at tt | 44.5 | 31.1 | 62.4 | met | extracted core, `runs/signoff.md` (tt) and `runs/crossings.md` (ss, ff) | 59.2 (tt, 85 C, res low) |
 | Settings in place, whole chain | 16 | 16 | 16 | 16 | met | extracted core, `runs/signoff.md` | 16 |
 | LNA modulus margin | at least 0.5 | 0.920 | 0.925 | 0.916 | met | extracted core, `runs/signoff.md` | 0.909 |
-| Bias start-up ratio, 10 ns and 10 us ramps | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | met | schematic, `runs/signoff.md` | 1.000 |
-| Model agreement, per-state phase (deg) | at most 3 | 0.45 | 0.30 | 0.58 | met | model against extracted core, `runs/signoff.md` | |
-| Settling after a code change, gain and phase against ac (dB, deg) | at most 0.2 and 2 at tt | 0.105, 0.082 |  |  | met | extracted core, `runs/signoff.md` | 0.40, 0.27 (fs, 1.71 V, 85 C), over 0.2 dB at 2 of 9 |
+| Bias current loop modulus margin | at least 0.5 | 0.718 | 0.726 | 0.706 | met | extracted core, `runs/signoff.md` | 0.670 |
+| Bias start-up ratio, whole chain, 10 ns and 10 us ramps | 0.95 to 1.05 | 1.000 | 1.000 | 1.0005 | met | extracted core, `runs/signoff.md` | 0.998 |
+| Operating margin, smallest vds - vdsat (mV) | at least 100 | 173 | 137 | 159 | met | extracted core, `runs/signoff.md` | 76 (fs, 1.71 V, 85 C, res low) |
+| Model agreement, per-state phase, 24 settings (deg) | at most 3 | 0.48 | 0.32 | 0.74 | met | model against extracted core, `runs/signoff.md` | |
+| Settling after a code change, gain and phase against ac (dB, deg) | at most 0.2 and 2 at tt | 0.059, 0.100 | 0.073, 0.074 | 0.068, 0.48 | met | extracted core, `runs/signoff.md` (tt) and `runs/crossings.md` (ss, ff) | 0.185, 0.48 |
 | S11 (dB), stretch | at most -9 | -7.05 | -5.89 | -8.26 | missed | extracted core, `runs/signoff.md` | -5.42 |
-| IIP3 (dBm), stretch | at least -14 at tt | -7.71 |  |  | met | extracted core, `runs/signoff.md` |  |
-| VM core gain, I code 15 (dB), own row of the drawn core | at least 2.5 | 3.49 | 3.21 | 3.78 | met | extracted layout, `runs/signoff.md` |  |
+| IIP3 (dBm), stretch | at least -14 at tt | -8.76 |  |  | met | extracted core, `runs/signoff.md` |  |
+| VM core gain, I code 15 (dB), own row of the drawn core | at least 2.5 | 5.03 | 4.69 | 5.39 | met | extracted layout, `runs/signoff.md` |  |
 
-The supply power is stated at ss and ff from the same netlists for the record, and only tt is bound. The largest is 63.4 mW at ff, because the constant-gm bias raises every current where the resistors are low and the devices hot. A setting settles within 10 ns of a code change at tt: every setting of the settling bench is within 0.105 dB and 0.082 degrees of its ac value 10 ns after a change of 11 to 19 conducting units, and the slowest settles in 9.5 ns. At ss and ff the slowest settings settle in 10.7 and 8.3 ns, and are within 0.157 dB and 0.27 degrees at 10 ns (`runs/crossings.md`). At the slow and hot crossing the slowest setting needs 14.5 ns, and at fs, 1.71 V, 85 C, res low 18.6 ns. The drawn VM core is 15,302 um2, with no DRC error and an LVS match (`signoff run signoff/hoyvec_vm.toml`, SIGNOFF PASS).
+The operating margin is the smallest vds - vdsat of every conducting MOS of the whole chain, with its real loads, at max gain (state 1) and at the lightest setting (I 3, Q 0), leaving out only the bit switches, the off pull-ups and the start-up devices. Every block holds at least 137 mV at the locked corners. At fs, 1.71 V, 85 C, res low the VM pairs and the tail of the bias block's error amplifier keep 76 to 78 mV, where the VM pair had 57 mV and the output pair 44 mV before the bias was reworked (`runs/noise_attempts.md` section 5).
 
-`signoff run` ends with SIGNOFF PASS on both configurations. The model agrees with the transistors within 0.6 degrees of per-state phase and 0.06 dB of gain at every corner, and its input 1 dB compression point lies within 0.12 dB of the compression bench's (`runs/signoff.md`). The planted Q-polarity fault turns the agreement to 178 degrees at every corner, and the row catches it. S11 was given up for the noise figure. Outside the locked corners the noise figure misses 8 dB at five crossings of 85 C, and the settling figure misses 0.2 dB at two of them. Open items are listed in `signoff/pending`.
+The output stage's current follows VDD/R from a loop in the bias block, so the drop on its poly loads stays near 0.6 V at every corner, and its common mode is 0.78 VDD. The VM core keeps the constant-gm law, because the same VDD/R law there raised the noise figure at ff to 8.04 dB (design note 1.7). The supply power is stated at ss and ff and at every crossing for the record, and only tt is bound. The largest is 62.4 mW at ff and 59.2 mW at tt, 85 C, res low, over the 55 mW target that was set for these corners.
+
+A setting settles within 10 ns of a code change at every locked corner and crossing. At tt every setting of the settling bench is within 0.059 dB and 0.100 degrees of its ac value 10 ns after a change of 11 to 19 conducting units, and the slowest settles in 7.8 ns. The worst crossing is fs, 1.71 V, 85 C, res low, with 0.185 dB at 10 ns and 9.9 ns to settle (`runs/crossings.md`). The drawn VM core is 15,302 um2, with no DRC error and an LVS match (`signoff run signoff/hoyvec_vm.toml`, SIGNOFF PASS).
+
+`signoff run` ends with SIGNOFF PASS on both configurations. The model agrees with the transistors within 0.74 degrees of phase and 0.26 dB of gain at the eight max-gain states, the eight min-gain states and eight signed code pairs outside the code table, at every corner, and its input 1 dB compression point lies within 0.4 dB of the compression bench's (`runs/signoff.md`). The planted Q-polarity fault turns the agreement to about 178 degrees at every corner, and the row catches it. S11 was given up for the noise figure. Outside the locked corners the noise figure misses 8 dB at four crossings of 85 C. Open items are listed in `signoff/pending`.
 
 ## 2. Use
 
