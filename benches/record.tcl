@@ -98,7 +98,7 @@ proc corner_table {values corners} {
 append sections "
 ## Model fit
 
-The model bench (`benches/model.tcl`) printed the figures below at each corner. Phases and gains are those of the eight max-gain states, relative to state 0 for the phases, from the chain (transistors, VM core extracted) and from the model.
+The model bench (`benches/model.tcl`) printed the figures below at each corner. Phases and gains are those of 24 settings (the eight max-gain states, the eight min-gain states and eight signed pairs off the code table), relative to state 0 at max gain for the phases, from the chain (transistors, VM core extracted) and from the model.
 
 [corner_table $figures $corners]
 

@@ -268,8 +268,8 @@ for {set state 0} {$state < 8} {incr state} {
         fail "state $state (code [join $point /]) has no output"
     }
     foreach name {gain_db phase_deg} {
-        if {![regexp -line "^model_s${state}_$name = (\\S+)\$" $bench_text -> bench($name)]} {
-            fail "$bench_log holds no model_s${state}_$name"
+        if {![regexp -line "^model_s${state}_max_$name = (\\S+)\$" $bench_text -> bench($name)]} {
+            fail "$bench_log holds no model_s${state}_max_$name"
         }
     }
     lappend state_rows "| $state | [code_name [lindex $point 0]] | [code_name [lindex $point 1]]\
