@@ -9,6 +9,47 @@ namespace eval deck {
 }
 
 # ---------------------------------------------------------------------------
+# Command-bench environment
+# ---------------------------------------------------------------------------
+
+# header, netlist, folder and supply that signoff hands a command bench,
+# checked together with any other file that the bench reads
+proc deck::environment {args} {
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
+        if {![info exists ::env($name)] || $::env($name) eq ""} {
+            recording::fail "$name is not set"
+        }
+    }
+    set environment [dict create \
+        header  [file normalize $::env(SIGNOFF_HEADER)] \
+        netlist [file normalize $::env(SIGNOFF_NETLIST)] \
+        workdir [file normalize $::env(SIGNOFF_DIR)] \
+        vdd     $::env(SIGNOFF_VDD)]
+    if {![string is double -strict [dict get $environment vdd]]} {
+        recording::fail "SIGNOFF_VDD is not a number: [dict get $environment vdd]"
+    }
+    foreach path [list [dict get $environment header] [dict get $environment netlist] {*}$args] {
+        if {![file readable $path]} {
+            recording::fail "cannot read $path"
+        }
+    }
+    return $environment
+}
+
+# ---------------------------------------------------------------------------
+# Source
+# ---------------------------------------------------------------------------
+
+# 100 ohm differential source, its EMF at node emf above node base
+proc deck::source {base stimulus} {
+    return "VEMF   emf  $base  $stimulus
+EP     SRCP 0  emf 0  0.5
+EN     SRCN 0  emf 0 -0.5
+RSP    SRCP inp  50  noisy=0
+RSN    SRCN inn  50  noisy=0"
+}
+
+# ---------------------------------------------------------------------------
 # Control pins
 # ---------------------------------------------------------------------------
 

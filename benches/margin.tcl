@@ -15,24 +15,9 @@ namespace import recording::fail recording::read_text recording::write_text
 # Environment
 # ---------------------------------------------------------------------------
 
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        fail "$name is not set"
-    }
-}
-set header  [file normalize $::env(SIGNOFF_HEADER)]
-set netlist [file normalize $::env(SIGNOFF_NETLIST)]
-set workdir [file normalize $::env(SIGNOFF_DIR)]
-set vdd     $::env(SIGNOFF_VDD)
-set top     [file join $project circuits hoyvec.spice]
-if {![string is double -strict $vdd]} {
-    fail "SIGNOFF_VDD is not a number: $vdd"
-}
-foreach path [list $header $netlist $top] {
-    if {![file readable $path]} {
-        fail "cannot read $path"
-    }
-}
+set top [file join $project circuits hoyvec.spice]
+set environment [deck::environment $top]
+dict with environment {}
 
 # ---------------------------------------------------------------------------
 # Settings
@@ -346,11 +331,7 @@ write_text [file join $workdir margin.sp] "hoyvec operating point at the heavies
 VDD    VDD  0  $vdd
 
 * 100 ohm differential source at zero EMF
-VEMF   emf  0  dc 0
-EP     SRCP 0  emf 0  0.5
-EN     SRCN 0  emf 0 -0.5
-RSP    SRCP inp  50  noisy=0
-RSN    SRCN inn  50  noisy=0
+[deck::source 0 {dc 0}]
 
 XDUT   VDD 0 inp inn outp outn [deck::pin_ports]  hoyvec
 

@@ -16,24 +16,9 @@ namespace import recording::fail recording::write_text
 # Environment
 # ---------------------------------------------------------------------------
 
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        fail "$name is not set"
-    }
-}
-set header  [file normalize $::env(SIGNOFF_HEADER)]
-set netlist [file normalize $::env(SIGNOFF_NETLIST)]
-set workdir [file normalize $::env(SIGNOFF_DIR)]
-set vdd     $::env(SIGNOFF_VDD)
-set top     [file join $project circuits hoyvec.spice]
-if {![string is double -strict $vdd]} {
-    fail "SIGNOFF_VDD is not a number: $vdd"
-}
-foreach path [list $header $netlist $top] {
-    if {![file readable $path]} {
-        fail "cannot read $path"
-    }
-}
+set top [file join $project circuits hoyvec.spice]
+set environment [deck::environment $top]
+dict with environment {}
 
 # ---------------------------------------------------------------------------
 # Settings
@@ -160,11 +145,7 @@ XBIAS  VDD_BIAS 0 IB_LNA IB_VM IB_OUT VCM_VM VCM_OUT  hoyvec_bias
 * 100 ohm differential source, unit EMF for ac, stepped tone for the transient
 [envelope envelope $emf_small $emf_large $slot]
 BEMF   tone 0  V = v(envelope) * sin(2 * pi * $carrier * time)
-VEMF   emf  tone  dc 0 ac 1
-EP     SRCP 0  emf 0  0.5
-EN     SRCN 0  emf 0 -0.5
-RSP    SRCP inp  50  noisy=0
-RSN    SRCN inn  50  noisy=0
+[deck::source tone {dc 0 ac 1}]
 
 XLNA   VDD_LNA 0 inp inn LNA_P LNA_N IB_LNA  hoyvec_lna
 XPPF   0 LNA_P LNA_N IP IN QP QN VCM_VM  hoyvec_ppf
@@ -452,11 +433,7 @@ set model_control [deck::control $model_experiments]
 
 set source "VENV   envelope 0  PWL($points)
 BEMF   tone 0  V = v(envelope) * sin(2 * pi * $carrier * time)
-VEMF   emf  tone  dc 0 ac 1
-EP     SRCP 0  emf 0  0.5
-EN     SRCN 0  emf 0 -0.5
-RSP    SRCP inp  50  noisy=0
-RSN    SRCN inn  50  noisy=0"
+[deck::source tone {dc 0 ac 1}]"
 
 file mkdir [file join $workdir chain] [file join $workdir model]
 write_text [file join $workdir chain chain.sp] "hoyvec chain in the sixteen states and the off-table pairs

@@ -74,11 +74,7 @@ write_text [file join $run_dir sweep.sp] "hoyvec model over every signed weight 
 VDD    VDD  0  $vdd
 
 * 100 ohm differential source with a unit EMF
-VEMF   emf  0  dc 0 ac 1
-EP     SRCP 0  emf 0  0.5
-EN     SRCN 0  emf 0 -0.5
-RSP    SRCP inp  50  noisy=0
-RSN    SRCN inn  50  noisy=0
+[deck::source 0 {dc 0 ac 1}]
 
 NDUT   VDD 0 inp inn outp outn [deck::pin_ports]  hoyvec_fit
 
