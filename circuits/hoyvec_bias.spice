@@ -68,6 +68,8 @@ XRD1  VDD   VD    VSS         sky130_fd_pr__res_high_po w=0.69 l=56.7
 XRD2  VD    VSS   VSS         sky130_fd_pr__res_high_po w=0.69 l=69.3
 
 * error amplifier, biased from the beta multiplier
+* A 12 uA tail on NG and a 16 um pair near weak inversion keep the tail over
+* its Vdsat with both inputs at 0.55 VDD, down to 1.71 V at ss.
 XMA0  TA    NG    VSS   VSS   sky130_fd_pr__nfet_01v8   w=4    l=1    nf=1   ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMA1  NA    VS    TA    VSS   sky130_fd_pr__nfet_01v8   w=16   l=1    nf=4   ad=2.32 as=3.48 pd=17.2 ps=25.7
 XMA2  PO    VD    TA    VSS   sky130_fd_pr__nfet_01v8   w=16   l=1    nf=4   ad=2.32 as=3.48 pd=17.2 ps=25.7
