@@ -18,10 +18,11 @@ slice runs at the same current density. A cascode output stage drives the
 mixer input, and a beta multiplier with start-up biases every block. Codes
 and signs are pins, and there is no on-chip logic.
 
-At typical conditions the gain is 19.0 dB, the noise figure 7.4 dB, the
-input 1 dB compression point -17.7 dBm and the supply power 43.3 mW. The
-RMS phase error over the eight states is 0.6 degrees before any
-calibration.
+At typical conditions the gain is 20.4 dB, the noise figure 7.2 dB, the
+input 1 dB compression point -18.7 dBm and the supply power 44.5 mW. The
+RMS phase error over the eight states is 0.5 degrees before any
+calibration. These figures are from the sign-off run (``runs/signoff.md``)
+at tt, with the VM core extracted and the other blocks schematic.
 
 ::
 
@@ -42,12 +43,17 @@ Pin                 Direction  Function
 ==================  =========  ==================================================
 VDD, VSS            supply     1.71 to 1.89 V
 RFIN_P, RFIN_N      input      RF input from a 100 ohm differential source, AC-coupled inside
-RFOUT_P, RFOUT_N    output     RF output into the mixer input, about 1.2 V common mode
+RFOUT_P, RFOUT_N    output     RF output into the mixer input, about 1.2 V common mode at tt (VDD - 0.6 V)
 I_B0 to I_B3        input      I code, binary, I_B3 most significant
 I_SGN, I_SGN_B      input      I sign, true and complement
 Q_B0 to Q_B3        input      Q code
 Q_SGN, Q_SGN_B      input      Q sign, true and complement
 ==================  =========  ==================================================
+
+The output stage's loads drop about 0.6 V at every corner, because its
+current follows VDD/R (section 4.2). The model parameters fitted to the
+extracted core in ``runs/signoff.md`` put the output common mode at 1.19 V
+at tt, 1.12 V at ss and 1.26 V at ff.
 
 Control pins swing between VSS and VDD. Each is decoupled inside by a
 2 pF MIM capacitor, so a driver with 500 ohm of output resistance settles
@@ -97,6 +103,13 @@ sign-off run), ``runs/crossings.md`` (``make crossings``, settling and power
 at the three corners, and the crossed corners) and ``runs/band.csv``
 (``make band``).
 
+The start-up figure comes from two whole chains on the same netlists, in
+state 1 at maximum gain and into the mixer input load. One chain starts
+cold on a supply ramped in 10 ns or in 10 us, and the other starts from
+forced bias nodes on a fixed supply. The figure is the worst ratio of cold
+over forced start, 5 us after the ramp, over every output of the bias
+block, the beta multiplier's own node and the supply current.
+
 4.2 Table
 ~~~~~~~~~
 
@@ -113,63 +126,75 @@ The characteristics at the three corners are listed below.
      - Unit
      - Source
    * - Gain, worst state, 2.40 to 2.48 GHz, max gain
-     - 18.05
-     - 18.99
-     - 18.99
+     - 19.32
+     - 20.40
+     - 20.82
      - dB
-     - extracted core, ``runs/signoff.md``; min at ff
+     - extracted core, ``runs/signoff.md``; min at ff, max at ss
    * - Gain, best state, 2.40 to 2.48 GHz, max gain
-     - 19.11
-     - 19.97
-     - 19.97
+     - 20.32
+     - 21.36
+     - 21.99
      - dB
-     - extracted core, ``runs/band.csv``
+     - extracted core, ``runs/band.csv``; min at ff, max at ss
    * - RMS phase error over the eight states
      -
-     - 0.59
-     - 1.31
+     - 0.52
+     - 1.30
      - deg
      - extracted core, ``runs/signoff.md``; max at ff
    * - RMS phase error, 30 mismatch samples at tt
      -
      -
-     - 0.90
+     - 0.92
      - deg
      - extracted core, ``runs/signoff.md``
    * - RMS gain error over the eight states
      -
-     - 0.28
-     - 0.32
+     - 0.25
+     - 0.31
      - dB
-     - extracted core, ``runs/signoff.md``
+     - extracted core, ``runs/signoff.md``; max at ss
+   * - RMS phase error over the eight min-gain states
+     -
+     - 0.52
+     - 1.95
+     - deg
+     - extracted core, ``runs/signoff.md``; max at ff
+   * - RMS gain error over the eight min-gain states
+     -
+     - 0.23
+     - 0.29
+     - dB
+     - extracted core, ``runs/signoff.md``; max at ff
    * - Gain control range, every state
-     - 12.61
-     - 12.72
+     - 12.44
+     - 12.63
      -
      - dB
-     - extracted core, ``runs/signoff.md``
+     - extracted core, ``runs/signoff.md``; min at ff
    * - Phase change from max to min gain, every state
      -
-     - 4.2
-     - 4.5
+     - 4.3
+     - 4.9
      - deg
-     - extracted core, ``runs/band.csv``
+     - extracted core, ``runs/band.csv``; max at ff
    * - Input 1 dB compression, max gain
-     - -20.11
-     - -17.72
-     - -16.07
+     - -20.24
+     - -18.69
+     - -17.56
      - dBm
      - extracted core, ``runs/signoff.md``; min at ss
    * - Input IP3, two tones at 2.43 and 2.45 GHz
      -
-     - -7.71
+     - -8.76
      -
      - dBm
      - extracted core, ``runs/signoff.md``, tt only
    * - Noise figure at 2.44 GHz, max gain
-     - 6.91
-     - 7.39
-     - 7.80
+     - 6.63
+     - 7.16
+     - 7.59
      - dB
      - extracted core, ``runs/signoff.md``; max at ff
    * - S11 across the band
@@ -179,45 +204,74 @@ The characteristics at the three corners are listed below.
      - dB
      - extracted core, ``runs/signoff.md``; max at ss
    * - Supply power, state 1, max gain
-     - 28.4
-     - 43.3
-     - 63.4
+     - 31.1
+     - 44.5
+     - 62.4
      - mW
      - extracted core, ``runs/crossings.md``; min at ss, max at ff
    * - Settling time after a code change, slowest setting
+     - 6.61
+     - 7.85
      - 8.26
-     - 9.50
-     - 10.74
      - ns
      - extracted core, ``runs/crossings.md``; min at ff, max at ss
    * - Gain and phase 10 ns after a code change, against ac
      -
-     - 0.105, 0.08
-     - 0.157, 0.27
+     - 0.059, 0.10
+     - 0.073, 0.48
      - dB, deg
-     - extracted core, ``runs/signoff.md`` (tt), ``runs/crossings.md`` (ss, ff)
+     - extracted core, ``runs/signoff.md`` (tt), ``runs/crossings.md`` (ss, ff); gain max at ss, phase max at ff
    * - LNA loop modulus margin, min of \|1 + T\|
      - 0.916
      - 0.920
      -
      -
-     - extracted core, ``runs/signoff.md``
-   * - Bias start-up, cold over forced start
-     - 1.000
-     - 1.000
-     - 1.000
+     - extracted core, ``runs/signoff.md``; min at ff
+   * - Bias output-current loop modulus margin, min of \|1 + T\|
+     - 0.706
+     - 0.718
      -
-     - schematic, ``runs/signoff.md``
-   * - Model phase agreement, eight states
      -
-     - 0.45
-     - 0.58
+     - extracted core, ``runs/signoff.md``; min at ff
+   * - Operating margin, smallest vds - vdsat, max and min gain
+     - 137.2
+     - 172.8
+     -
+     - mV
+     - extracted core, ``runs/signoff.md``; min at ss
+   * - Bias start-up, cold over forced start, whole chain
+     - 1.0000
+     - 1.0000
+     - 1.0005
+     -
+     - extracted core, ``runs/signoff.md``; max at ff
+   * - Model phase agreement, 24 settings
+     -
+     - 0.48
+     - 0.74
      - deg
-     - model against extracted core, ``runs/signoff.md``
+     - model against extracted core, ``runs/signoff.md``; max at ff
 
-The supply power rises with temperature and falls with resistance, because
-the constant-gm bias sets every current through a resistor of the beta
-multiplier. Only the power at tt is bound by the specification (45 mW).
+The operating margin is taken over every conducting transistor of the
+whole chain, with its real loads, at maximum gain (state 1) and at the
+lightest setting (I 3, Q 0). Only the bit switches, the off pull-ups and
+the start-up devices are left out. The model row compares the model with
+the chain in 24 settings: the eight max-gain states, the eight min-gain
+states and eight signed code pairs outside the code table (section 6.4).
+
+Only the power at tt is bound by the specification (45 mW). The output
+stage's current follows VDD/R from a loop in the bias block, so the drop on
+its loads stays near 0.6 V at every corner. The VM core and the LNA keep
+the constant-gm law, in which every current is set through a resistor of
+the beta multiplier, and their power rises with temperature and falls with
+resistance. The VM core keeps that law because the VDD/R law there raised
+the noise figure at ff to 8.04 dB, in a scratch run with ideal current
+sources for the bias outputs that is not recorded (Hoyvec design notes,
+note 1.7). The
+power is 62.4 mW at ff and 59.2 mW at its worst crossing (tt, 1.8 V, 85 C,
+res low, ``runs/crossings.md``). Both miss the 55 mW target that was set
+for these corners (section 8).
+
 Settling is measured on the settling bench, which holds each of the 16
 settings for 40 ns after a change of 11 to 19 conducting slices, and takes
 the time after which every one-cycle fit stays within 0.2 dB and 2 degrees
@@ -229,8 +283,9 @@ of the setting's ac value.
 The figures below show the gain and the phase of all 16 settings from 2.40
 to 2.48 GHz at the three corners, from ``runs/band.csv`` (ac bench,
 extracted core). Phases are relative to setting 0 at the same frequency.
-The diagonal states (1, 3, 5 and 7) sit 0.3 to 0.6 dB above the axis
-states, as 11 times the square root of 2 exceeds 15 by 4%.
+At every frequency of the band each diagonal state (1, 3, 5 and 7) sits
+0.38 to 0.60 dB above each axis state at tt, and 0.15 to 0.80 dB above it
+over the three corners, as 11 times the square root of 2 exceeds 15 by 4%.
 
 .. image:: band_gain.png
 
@@ -270,15 +325,15 @@ so the mixer's share is not understated. The tables below are generated by
 missing from the record.
 
 The cascade at tt is listed below, with Hoyvec's figures read from
-``runs/signoff.md`` (commit 1a7811e).
+``runs/signoff.md`` (commit 83a7b25 with uncommitted changes).
 
 =====================  =====  ==========  ===========  =========  =======  ===========
 Stage                  Gain   Noise       Compression  Sum        Sum      Sum
                        (dB)                            gain (dB)  NF (dB)  IP1dB (dBm)
 =====================  =====  ==========  ===========  =========  =======  ===========
 Feed, antenna to RFIN  -0.50  NF 0.50 dB               -0.50      0.50
-Hoyvec, tt             18.99  NF 7.39 dB  -17.72 dBm   18.49      7.89     -17.22
-Mixer input                   5.0 nV/√Hz  0.80 V peak             8.48     -18.74
+Hoyvec, tt             20.40  NF 7.16 dB  -18.69 dBm   19.90      7.66     -18.19
+Mixer input                   5.0 nV/√Hz  0.80 V peak             8.11     -19.84
 =====================  =====  ==========  ===========  =========  =======  ===========
 
 The element's figures at each locked corner are listed below.
@@ -288,9 +343,9 @@ Corner  Hoyvec  Hoyvec      Hoyvec  Hoyvec  Element  Element  Element  NF added
         gain    transducer  NF      IP1dB   gain     NF       IP1dB    by mixer
         (dB)    gain (dB)   (dB)    (dBm)   (dB)     (dB)     (dBm)    (dB)
 ======  ======  ==========  ======  ======  =======  =======  =======  ========
-tt      18.99   8.99        7.39    -17.72  18.49    8.48     -18.74   0.58
-ss      18.76   8.76        6.91    -20.11  18.26    8.09     -20.51   0.68
-ff      18.05   8.05        7.80    -16.07  17.55    8.96     -17.31   0.65
+tt      20.40   10.40       7.16    -18.69  19.90    8.11     -19.84   0.45
+ss      20.82   10.82       6.63    -20.24  20.32    7.59     -21.07   0.46
+ff      19.32   9.32        7.59    -17.56  18.82    8.61     -18.73   0.52
 ======  ======  ==========  ======  ======  =======  =======  =======  ========
 
 The last column is the noise figure that the assumed mixer adds behind
@@ -300,7 +355,7 @@ of the assumed noise voltage, and no mixer has been simulated.
 A passive combiner of the elements after Hoyvec is not in the cascade.
 Hoyvec is specified and simulated into the mixer input and not into a
 matched port. Into a 100 ohm port its voltage gain would fall by about
-11 dB more (output admittance of the model fitted at tt, section 6.3). A
+10.5 dB more (output admittance of the model fitted at tt, section 6.3). A
 combiner needs its own bench at its port impedance, and there is none. The
 array gain of N coherent elements (10 log N, as in "THz CMOS On-Chip
 Antenna Array Using Defected Ground Structure", section 2.3) is not counted
@@ -340,9 +395,13 @@ conducting quad.
 ~~~~~~~
 
 The model bench (``benches/model.tcl``) fits the parameters at each corner
-from two block runs, then runs the model and the chain in the eight
-max-gain states and compares them. The bench wires the block runs itself,
-so the top level's wiring is seen only by the chain run.
+from two block runs, then runs the model and the chain in 24 settings and
+compares them. The settings are the eight max-gain states, the eight
+min-gain states and eight signed code pairs outside the code table, two a
+quadrant. The off-table pairs are (13, 5), (5, 13), (-7, 9), (-12, 5),
+(-9, -6), (-5, -14), (6, -10) and (14, -7) as (I, Q), and their magnitudes
+are used by neither the code table nor the fit. The bench wires the block
+runs itself, so the top level's wiring is seen only by the chain run.
 
 * The front-end run drives the LNA from the 100 ohm source, loaded by the
   filter, the VM core, the output stage and the mixer input. It gives the
@@ -371,31 +430,32 @@ Parameter             Value at tt                               Meaning
 ====================  ========================================  ==========================================
 in_g, in_c            4.753 mS, 279.8 fF                        input admittance
 lna                   -3.344 + j2.967                           LNA gain, RFIN to filter input
-lna_u1db              0.288 V                                   LNA input amplitude at 1 dB compression
-ppf_i                 -0.3943 - j0.2823                         filter I gain with no slice conducting
-ppf_q                 -0.4044 - j0.2759                         filter Q gain on j v_lna
-load_ii, load_iq      0.0109 + j0.00644, 0.000168 - j0.000839   pull of the I output per I and per Q slice
-load_qi, load_qq      -0.000171 + j0.000855, 0.0112 + j0.00386  pull of the Q output per I and per Q slice
-vga_i0, vga_q0        -0.07749 + j0.06583, -0.07751 + j0.06581  bit 0 gain, gate to summing node
-vga_i1, vga_q1        -0.1547 + j0.1313, -0.1548 + j0.1312      bit 1 gain, gate to summing node
-vga_i2, vga_q2        -0.3089 + j0.2627, -0.3091 + j0.2625      bit 2 gain, gate to summing node
-vga_i3, vga_q3        -0.6193 + j0.5245, -0.62 + j0.524         bit 3 gain, gate to summing node
-sum_load              0.00167 + j0.00113                        summing-node pull per conducting slice
-vga_u1db              0.224 V                                   gate amplitude at 1 dB compression
-out_gm                0.009297 - j0.0005384                     output transconductance (S)
-out_g, out_c          2.455 mS, 25.0 fF                         output admittance, differential
-out_rcm, out_vcm      10 kohm, 1.197 V                          output common mode
-out_u1db              0.304 V                                   summing-node amplitude at 1 dB compression
-idd_fixed, idd_slice  18.31 mA, 0.261 mA                        supply current
+lna_u1db              0.289 V                                   LNA input amplitude at 1 dB compression
+ppf_i                 -0.3948 - j0.2831                         filter I gain with no slice conducting
+ppf_q                 -0.4048 - j0.2763                         filter Q gain on j v_lna
+load_ii, load_iq      0.0111 + j0.00652, 0.000225 - j0.000814   pull of the I output per I and per Q slice
+load_qi, load_qq      -0.000189 + j0.000835, 0.0113 + j0.00382  pull of the Q output per I and per Q slice
+vga_i0, vga_q0        -0.08506 + j0.08997, -0.08508 + j0.08995  bit 0 gain, gate to summing node
+vga_i1, vga_q1        -0.1689 + j0.1788, -0.169 + j0.1787       bit 1 gain, gate to summing node
+vga_i2, vga_q2        -0.3372 + j0.3567, -0.3375 + j0.3566      bit 2 gain, gate to summing node
+vga_i3, vga_q3        -0.6758 + j0.7136, -0.6766 + j0.713       bit 3 gain, gate to summing node
+sum_load              0.00288 + j0.00136                        summing-node pull per conducting slice
+vga_u1db              0.225 V                                   gate amplitude at 1 dB compression
+out_gm                0.009469 - j0.0006055                     output transconductance (S)
+out_g, out_c          2.474 mS, 41.5 fF                         output admittance, differential
+out_rcm, out_vcm      10 kohm, 1.191 V                          output common mode
+out_u1db              0.290 V                                   summing-node amplitude at 1 dB compression
+idd_fixed, idd_slice  18.85 mA, 0.267 mA                        supply current
 ====================  ========================================  ==========================================
 
 6.4 Agreement
 ~~~~~~~~~~~~~
 
-The model is held to the transistors on the per-state phase relative to
-state 0, at 2.44 GHz and maximum gain, within 3 degrees (the
-specification's limit). The agreement at each corner is listed below, with
-the gain agreement and the model's input compression point beside the
+The model is held to the transistors on the phase of each of the 24
+settings relative to state 0 at maximum gain, at 2.44 GHz, within 3 degrees
+(the specification's limit). The agreement at each corner is listed below,
+as the worst over all 24 settings and the worst of each group, with the
+gain agreement and the model's input compression point beside the
 compression bench's.
 
 .. list-table::
@@ -407,36 +467,68 @@ compression bench's.
      - ss
      - ff
      - Limit
-   * - Phase agreement, largest of the eight states (deg)
-     - 0.45
-     - 0.30
-     - 0.58
+   * - Phase agreement, worst of 24 settings (deg)
+     - 0.479
+     - 0.318
+     - 0.739
      - at most 3
-   * - Gain agreement, largest of the eight states (dB)
+   * - Phase agreement, eight max-gain states (deg)
+     - 0.479
+     - 0.318
+     - 0.739
+     -
+   * - Phase agreement, eight min-gain states (deg)
+     - 0.296
+     - 0.120
+     - 0.314
+     -
+   * - Phase agreement, eight off-table pairs (deg)
+     - 0.361
+     - 0.245
+     - 0.719
+     -
+   * - Gain agreement, worst of 24 settings (dB)
+     - 0.083
+     - 0.030
+     - 0.261
+     -
+   * - Gain agreement, eight max-gain states (dB)
      - 0.038
      - 0.027
-     - 0.054
+     - 0.075
+     -
+   * - Gain agreement, eight min-gain states (dB)
+     - 0.083
+     - 0.030
+     - 0.261
+     -
+   * - Gain agreement, eight off-table pairs (dB)
+     - 0.026
+     - 0.027
+     - 0.097
      -
    * - Input 1 dB compression, model (dBm)
-     - -17.65
-     - -20.00
-     - -16.02
+     - -18.63
+     - -20.23
+     - -17.19
      -
    * - Input 1 dB compression, compression bench (dBm)
-     - -17.72
-     - -20.11
-     - -16.07
+     - -18.69
+     - -20.24
+     - -17.56
      -
 
-The figures are from ``runs/signoff.md``, whose model section also lists
-the per-state phases and gains of the model and the chain. The model's
-compression point comes from its own transient in states 0 and 1 at the
-compression bench's levels. Each model bench run took 39 to 57 s of
-ngspice analysis, of which the model itself took under a second.
+The figures are from the model section of ``runs/signoff.md``, which also
+lists the phase and gain of the model and the chain in every setting. The
+model's compression point comes from its own transient in states 0 and 1
+at the compression bench's levels. The run time of each model bench run is
+not given in that record and is not restated here.
 
 The planted Q-polarity fault, in which the filter's Q outputs reach the VM
-core crossed at the top level, turns the agreement to 178.0 to 178.2 degrees at
-the three corners and fails the row, while the block runs cannot see it.
+core crossed at the top level, turns the agreement to 178.0 to 178.4
+degrees at the three corners (178.2 at tt, 178.0 at ss and 178.4 at ff, in
+the fault runs of the recorded sign-off run) and fails the row, while the
+block runs cannot see it.
 
 6.5 Constellation
 ~~~~~~~~~~~~~~~~~
@@ -449,10 +541,10 @@ bowed a little by the filter's load terms and the summing-node load.
 .. image:: constellation.png
 
 A phase can be set at a near-constant gain with any point within 0.5 dB of
-the chosen gain. At the gain of state 0 (19.14 dB at tt) that band holds
-176 points, and around the full circle no step between neighbours exceeds
-4.46 degrees, so every phase lies within 2.23 degrees of a point. Six dB
-lower the band holds 34 points, and the largest step is 19.1 degrees. The
+the chosen gain. At the gain of state 0 (20.57 dB at tt) that band holds
+186 points, and around the full circle no step between neighbours exceeds
+4.47 degrees, so every phase lies within 2.23 degrees of a point. Six dB
+lower the band holds 34 points, and the largest step is 18.9 degrees. The
 codes of both bands are listed in ``runs/sweep.md``.
 
 6.6 Use and limits
@@ -473,10 +565,12 @@ must be avoided in a transient, because the quadrature is a derivative.
 The VM core (both VGAs with their tail DACs and the summing loads) is drawn
 by ``layout/hoyvec_vm.tcl`` from the kit's device generators, with the I and
 Q slices interleaved about a common centroid, and the tail units in common
-centroid with dummies. It measures 15,302 um2, with no DRC error and an LVS
-match (``runs/signoff.md``, configuration ``hoyvec_vm``). Its own row, the
-gain from the filter to the summing nodes at I code 15, is 3.21 to 3.78 dB
-on the extracted layout against 2.5 dB. The figure below is made by
+centroid with dummies. Each summing load is two 294 ohm poly legs a side,
+which interdigitate. The core measures 15,302 um2, with no DRC error and an
+LVS match, in the sign-off run of configuration ``hoyvec_vm`` (SIGNOFF
+PASS, ``runs/signoff.md``). Its own row, the gain from the filter to the
+summing nodes at I code 15, is 4.69 to 5.39 dB on the extracted layout
+(5.03 dB at tt) against 2.5 dB. The figure below is made by
 ``layout/plot.py``.
 
 .. image:: hoyvec_vm_layout.png
@@ -485,7 +579,8 @@ on the extracted layout against 2.5 dB. The figure below is made by
 ----------
 
 Every row of the specification is met at tt, ss and ff. The figures below
-miss their limit, and stand in ``signoff/pending`` or as stretch rows.
+miss their limit or target. They stand in ``signoff/pending``, as a
+stretch row or as a target of the design review.
 
 .. list-table::
    :header-rows: 1
@@ -497,23 +592,35 @@ miss their limit, and stand in ``signoff/pending`` or as stretch rows.
      - Reason
    * - Noise figure at 2.44 GHz, at crossings of 85 C
      - at most 8 dB
-     - 9.32 dB at fs, 1.71 V, 85 C, res low, and over 8 dB at five of the
+     - 8.93 dB at ss, 1.71 V, 85 C, res high, and over 8 dB at four of the
        nine crossings (``runs/crossings.md``)
-     - The noise temperature and the bias law raise every noise term when
-       hot, and only 1.7 mW is left at tt to buy it back. Three attempts
-       are recorded in ``runs/noise_attempts.md``. The row is met at tt,
-       ss and ff.
-   * - Gain 10 ns after a code change, at two hot low-supply crossings
-     - at most 0.2 dB
-     - 0.40 dB at fs, 1.71 V, 85 C, res low, and 0.39 dB at ss, 1.71 V,
-       85 C (``runs/crossings.md``), settled in 18.6 and 14.5 ns
-     - The output stage's common mode (VCM_OUT) still takes a kick of
-       about 150 mV when the summing node's level steps. A replica at
-       twice the current gave 0.21 dB for 0.7 mW and was not kept. The
-       row is met at tt, ss and ff.
+     - The constant-gm law gives every device a gm in proportion to 1/R,
+       so a res-high crossing at 85 C loses about 16% of gm where the noise
+       temperature is 20% higher, and only 0.5 mW is left at tt to buy it
+       back. Three attempts are recorded in ``runs/noise_attempts.md``
+       section 5, and the best of them reached 8.88 dB at that crossing. The row is met at
+       tt, ss and ff.
+   * - Noise figure at 2.44 GHz at ff, a target
+     - 7.5 dB
+     - 7.59 dB (``runs/signoff.md``)
+     - The target was set to leave room for drawing the front end. The
+       row's 8 dB is met. The same three attempts apply.
+   * - Supply power at ff and at the crossings, a target
+     - 55 mW
+     - 62.4 mW at ff, and 59.2 mW at tt, 1.8 V, 85 C, res low, the one
+       crossing over the target (``runs/crossings.md``)
+     - The VM core and the LNA keep the constant-gm law (section 4.2). Only
+       tt is bound, at 44.5 mW against 45 mW.
+   * - Operating margin at fs, 1.71 V, 85 C, res low
+     - at least 100 mV
+     - 76 mV (``runs/crossings.md``)
+     - The tail of the bias block's error amplifier (76 mV) and the VM
+       pairs (78 mV) are the thinnest there. The row is met at tt, ss and
+       ff, with 137 mV at ss.
    * - S11 across the band (stretch)
      - at most -9 dB
-     - -7.05 dB at tt, -5.89 dB at ss (``runs/signoff.md``)
+     - -7.05 dB at tt, -5.89 dB at ss (``runs/signoff.md``), and -5.42 dB
+       at ss, 1.71 V, 85 C, res high (``runs/crossings.md``)
      - The LNA's feedback resistor was raised for the noise figure, which
        turns the match capacitive.
    * - I/Q error of the filter alone, a design-review target
@@ -521,13 +628,9 @@ miss their limit, and stand in ``signoff/pending`` or as stretch rows.
      - 1.24 to 3.03 deg over the crossings (``runs/crossings.md``,
        ppf_load bench, with the gate loads of the first plan)
      - The filter's poles are set by its MIMs alone and move with the
-       kit's RC corners. The chain's RMS phase error is 1.31 deg at ff
+       kit's RC corners. The chain's RMS phase error is 1.30 deg at ff
        and 1.78 deg at its worst crossing, against the specification's
        8 deg.
-
-The supply power is bound at tt alone (45 mW). It is 63.4 mW at ff and
-61.3 mW at the hot crossing with typical devices, which an array's supply
-must carry.
 
 The PNG figures of this datasheet are made by ``doc/plots.tcl`` (``make
 plots``) from ``runs/band.csv``, ``runs/sweep.csv`` and the drawn layout.

@@ -39,7 +39,7 @@ The table below is from the signoff run recorded in `runs/signoff.md` at the cor
 
 The operating margin is the smallest vds - vdsat of every conducting MOS of the whole chain, with its real loads, at max gain (state 1) and at the lightest setting (I 3, Q 0), leaving out only the bit switches, the off pull-ups and the start-up devices. Every block holds at least 137 mV at the locked corners. At fs, 1.71 V, 85 C, res low the VM pairs and the tail of the bias block's error amplifier keep 76 to 78 mV, where the VM pair had 57 mV and the output pair 44 mV before the bias was reworked (`runs/noise_attempts.md` section 5).
 
-The output stage's current follows VDD/R from a loop in the bias block, so the drop on its poly loads stays near 0.6 V at every corner, and its common mode is 0.78 VDD. The VM core keeps the constant-gm law, because the same VDD/R law there raised the noise figure at ff to 8.04 dB (design note 1.7). The supply power is stated at ss and ff and at every crossing for the record, and only tt is bound. The largest is 62.4 mW at ff and 59.2 mW at tt, 85 C, res low, over the 55 mW target that was set for these corners.
+The output stage's current follows VDD/R from a loop in the bias block, so the drop on its poly loads stays near 0.6 V at every corner, and its gates are biased at 0.78 VDD (VCM_OUT). The VM core keeps the constant-gm law, because the same VDD/R law there raised the noise figure at ff to 8.04 dB (design note 1.7). The supply power is stated at ss and ff and at every crossing for the record, and only tt is bound. The largest is 62.4 mW at ff and 59.2 mW at tt, 85 C, res low, over the 55 mW target that was set for these corners.
 
 A setting settles within 10 ns of a code change at every locked corner and crossing. At tt every setting of the settling bench is within 0.059 dB and 0.100 degrees of its ac value 10 ns after a change of 11 to 19 conducting units, and the slowest settles in 7.8 ns. The worst crossing is fs, 1.71 V, 85 C, res low, with 0.185 dB at 10 ns and 9.9 ns to settle (`runs/crossings.md`). The drawn VM core is 15,302 um2, with no DRC error and an LVS match (`signoff run signoff/hoyvec_vm.toml`, SIGNOFF PASS).
 
