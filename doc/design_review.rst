@@ -114,41 +114,40 @@ The findings and their status are listed in the table below.
 
 Each bench's ngspice analysis time was read from its run log (``Total
 analysis time``) in the signoff run recorded in ``runs/signoff.md``, with
-the VM core simulated from its merged-finger extraction. That run shared
-the eight cores with ``make crossings``, so about thirteen simulations ran
-at once, and every time below is longer than the bench takes on a free
-core. The times are listed against the plan's budgets below. The model
-bench's time is the sum of its four ngspice runs (front end, back end,
-chain and model), and the model alone takes under a second. The compression,
-chain and settling runs are over their budgets, because the extracted core
-adds about 2,000 wiring capacitors to its 280 devices. On the per-finger
-netlist that signoff extracts by itself (1,471 devices) they ran four to
-ten times longer, and the settling run did not finish in signoff's 30
-minutes, so the project simulates its own extraction with the fingers of
-each device merged (``layout/extract.tcl``). The start-up bench now starts
-two whole chains, and the stability bench also breaks the bias block's
-current loop, so both take longer than their budgets.
+the VM core simulated from its merged-finger extraction and eight runs
+sharing eight cores. The times are listed against the plan's budgets below.
+The model bench's time is the sum of its four ngspice runs (front end, back
+end, chain and model), and the model alone takes under a second. The
+compression, chain and settling runs are over their budgets, because the
+extracted core adds about 2,000 wiring capacitors to its 280 devices. On
+the per-finger netlist that signoff extracts by itself (1,471 devices) they
+ran four to ten times longer, and the settling run did not finish in
+signoff's 30 minutes, so the project simulates its own extraction with the
+fingers of each device merged (``layout/extract.tcl``). The start-up bench
+now starts two whole chains, and the stability bench also breaks the bias
+block's current loop, so both are over their budgets too.
 
 =============  ========  =============  =============
 Bench          Runs      Seconds a run  Budget (s)
 =============  ========  =============  =============
-ac             3 + 30    13 to 52       15
-noise          3         2.6 to 4.0     10
-compression    3         191 to 206     60
-power          1         13.8           10
-iip3           1         122            120
-chain          3         209 to 214     90
-settling       1         492            180
-stability      3         28 to 44       10
-startup        6         20 to 44       10
-model          3         60 to 89       90
-margin         3         2.4 to 3.9     none
+ac             3 + 30    12 to 30       15
+noise          3         1.4 to 3.2     10
+compression    3         112 to 118     60
+power          1         9.6            10
+iip3           1         100            120
+chain          3         133 to 141     90
+settling       1         379            180
+stability      3         13 to 21       10
+startup        6         15 to 28       10
+model          3         46 to 69       90
+margin         3         1.5 to 3.9     none
 =============  ========  =============  =============
 
-The whole ``signoff run`` of both configurations took 1102 s of wall time
-on eight cores beside ``make crossings``, which took 2,003 s of wall time
-on at most five cores (``runs/crossings.md``). The wall time and CPU time
-of ``.ci/run`` on a clean clone are stated with each landing.
+The whole ``signoff run`` of both configurations took 796 s of wall time on
+eight cores, with nothing else running. ``make crossings`` took 2,003 s of
+wall time on at most five cores (``runs/crossings.md``), while an earlier
+sign-off run of the same circuit shared the machine. The wall time and CPU
+time of ``.ci/run`` on a clean clone are stated with each landing.
 
 3. Second review
 ----------------

@@ -37,6 +37,20 @@ The table below is from the signoff run recorded in `runs/signoff.md` at the cor
 | IIP3 (dBm), stretch | at least -14 at tt | -8.76 |  |  | met | extracted core, `runs/signoff.md` |  |
 | VM core gain, I code 15 (dB), own row of the drawn core | at least 2.5 | 5.03 | 4.69 | 5.39 | met | extracted layout, `runs/signoff.md` |  |
 
+The crossings give the figures below, from `runs/crossings.md` (extracted core). The rows bind the locked corners, and the crossings are recorded.
+
+| Crossing | Supply power (mW) | Operating margin (mV) | Noise figure (dB) | Settling gain error at 10 ns (dB) | S11 (dB) |
+|---|---|---|---|---|---|
+| ss, 1.71 V, 85 C, res high | 38.7 | 130 | 8.93 | 0.144 | -5.42 |
+| ff, 1.71 V, 85 C, res low | 51.6 | 115 | 8.01 | 0.086 | -7.91 |
+| ff, 1.89 V, 85 C, res high | 43.4 | 147 | 7.84 | 0.116 | -5.97 |
+| ss, 1.71 V, -40 C, res low | 43.6 | 107 | 6.38 | 0.033 | -8.32 |
+| ff, 1.89 V, -40 C, res low | 49.6 | 216 | 5.48 | 0.021 | -9.35 |
+| sf, 1.8 V, 27 C | 44.0 | 155 | 7.10 | 0.058 | -7.05 |
+| fs, 1.8 V, 27 C | 45.0 | 151 | 7.24 | 0.060 | -7.04 |
+| tt, 1.8 V, 85 C, res low | 59.2 | 137 | 8.15 | 0.096 | -7.86 |
+| fs, 1.71 V, 85 C, res low | 54.0 | 76 | 8.63 | 0.185 | -7.64 |
+
 The operating margin is the smallest vds - vdsat of every conducting MOS of the whole chain, with its real loads, at max gain (state 1) and at the lightest setting (I 3, Q 0), leaving out only the bit switches, the off pull-ups and the start-up devices. Every block holds at least 137 mV at the locked corners. At fs, 1.71 V, 85 C, res low the VM pairs and the tail of the bias block's error amplifier keep 76 to 78 mV, where the VM pair had 57 mV and the output pair 44 mV before the bias was reworked (`runs/noise_attempts.md` section 5).
 
 The output stage's current follows VDD/R from a loop in the bias block, so the drop on its poly loads stays near 0.6 V at every corner, and its gates are biased at 0.78 VDD (VCM_OUT). The VM core keeps the constant-gm law, because the same VDD/R law there raised the noise figure at ff to 8.04 dB (design note 1.7). The supply power is stated at ss and ff and at every crossing for the record, and only tt is bound. The largest is 62.4 mW at ff and 59.2 mW at tt, 85 C, res low, over the 55 mW target that was set for these corners.
