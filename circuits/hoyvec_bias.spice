@@ -46,9 +46,9 @@ XDV   IB_VM  IB_VM VSS  VSS   sky130_fd_pr__nfet_01v8   w=14   l=0.5  nf=10  ad=
 * sits near the lowest VCM_VM that leaves the tail and switch their overdrive.
 * The highest follows VDD, because the pair's drain sits one quad Vgs under
 * the sign pins. RV1 and RV2 put VCM_VM 0.43 of the way from VX to VDD, about
-* mid-window at every corner: 220 mV each side at tt, ss and ff, and 75 mV at
-* fs, 1.71 V, 85 C, res low, where a ground-referred replica left the pair
-* 50 mV.
+* mid-window at every corner: about 220 mV each side at tt, ss and ff, and
+* 78 mV at fs, 1.71 V, 85 C, res low, where a ground-referred replica left
+* the pair 50 mV.
 XM8   VX    PG    VDD   VDD   sky130_fd_pr__pfet_01v8   w=32   l=1    nf=8   ad=4.64 as=5.8  pd=34.3 ps=42.9
 XMR1  VX    VX    NR1   VSS   sky130_fd_pr__nfet_01v8   w=1.85 l=0.15 nf=1   ad=0.537 as=0.537 pd=4.28 ps=4.28
 XRR1  NR1   VSS   VSS         sky130_fd_pr__res_high_po w=1.41 l=4
@@ -75,7 +75,7 @@ XMA1  NA    VS    TA    VSS   sky130_fd_pr__nfet_01v8   w=16   l=1    nf=4   ad=
 XMA2  PO    VD    TA    VSS   sky130_fd_pr__nfet_01v8   w=16   l=1    nf=4   ad=2.32 as=3.48 pd=17.2 ps=25.7
 XMA3  NA    NA    VDD   VDD   sky130_fd_pr__pfet_01v8   w=4    l=1    nf=1   ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMA4  PO    NA    VDD   VDD   sky130_fd_pr__pfet_01v8   w=4    l=1    nf=1   ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 5.4 pF sets the dominant pole, about 60 deg of phase margin at every
+* 5.4 pF sets the dominant pole, for 57 to 67 deg of phase margin at every
 * corner with the 21.5 kohm node at VS as the second pole. PO follows VDD.
 XCA   PO    VDD               sky130_fd_pr__cap_mim_m3_1 w=52 l=52
 

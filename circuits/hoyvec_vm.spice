@@ -19,9 +19,10 @@ XDIODE   IB_VM  IB_VM  VSS  VSS  sky130_fd_pr__nfet_01v8  w=28   l=0.5  nf=20 ad
 * ---------------------------------------------------------------------------
 * Summing load
 * ---------------------------------------------------------------------------
-* Two 294 ohm legs a side let the two loads interdigitate. The quads keep
-* over 250 mV of margin at 1.71 V and 85 C under this drop, so the load is
-* as large as the summing pole allows, for the output stage's noise.
+* Two 294 ohm legs a side let the two loads interdigitate. The larger load
+* gives the VM core more gain ahead of the output stage, for the noise
+* figure, and the quads still keep at least 140 mV over Vdsat under its drop
+* at every crossing.
 XRP1     VDD  SUMP  VSS  sky130_fd_pr__res_high_po  w=5.73  l=3.9
 XRP2     VDD  SUMP  VSS  sky130_fd_pr__res_high_po  w=5.73  l=3.9
 XRN1     VDD  SUMN  VSS  sky130_fd_pr__res_high_po  w=5.73  l=3.9

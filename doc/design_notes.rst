@@ -164,7 +164,8 @@ nodes or held a block alone. Those runs are not recorded.
    294 ohm a leg. The VM core gives 5.0 dB at tt (vm_gain, extracted), and
    the noise figure fell by 0.19 to 0.38 dB at every corner and crossing
    (``runs/noise_attempts.md`` section 5). IP1dB at ss moved from -19.5 to
-   -20.3 dBm.
+   -20.4 dBm, and the quads now keep at least 140 mV (vm_op in
+   ``runs/crossings.md``).
 
 4.7 Tail-mirror gate kick at the slow and hot crossing
    As in 4.4, when many units switch on, their tail drains jump and couple
@@ -213,7 +214,7 @@ nodes or held a block alone. Those runs are not recorded.
    The larger summing load of 4.6 makes each code change step the summing
    node's common mode by half as much again. With VCM_OUT on the divider's
    1.3 kohm, the settling error at 10 ns rose to 0.14 dB at tt and 0.31 dB
-   at fs, 1.71 V, 85 C. The divider is now 0.46 kohm (0.6 mW more), and the
+   at fs, 1.71 V, 85 C. The divider is now 0.46 kohm (0.75 mW more), and the
    gates return with a time constant near 2 ns.
 
 6. Chain
