@@ -486,8 +486,9 @@ if {[catch {
             lappend gains($run) [figures::db [expr {2 * [complex::magnitude $gain]}]]
         }
     }
-    set agreement [model::agreement $phases(model) $phases(chain)]
-    set phase_worst [model::group_worst [model::phase_errors $phases(model) $phases(chain)] $groups]
+    set phase_errors [model::phase_errors $phases(model) $phases(chain)]
+    set agreement [figures::worst max $phase_errors]
+    set phase_worst [model::group_worst $phase_errors $groups]
     set gain_errors [lmap a $gains(model) b $gains(chain) {expr {abs($a - $b)}}]
     set gain_agreement [figures::worst max $gain_errors]
     set gain_worst [model::group_worst $gain_errors $groups]
