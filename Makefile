@@ -49,8 +49,9 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 # every drawn block has its own script layout/NAME.tcl
 BLOCKS  := $(patsubst layout/%.tcl,%,$(wildcard layout/hoyvec_*.tcl))
 LAYOUT  := $(BLOCKS:%=build/layout/%.gds)
+MACRO   := build/layout/hoyvec.gds
 
-layout: $(LAYOUT)
+layout: $(LAYOUT) $(MACRO)
 
 build/layout/%.gds: layout/%.tcl layout/draw.tcl circuits/%.spice
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl
@@ -58,17 +59,29 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl circuits/%.spice
 
 build/layout/hoyvec_vm.gds: circuits/hoyvec_slice.spice
 
+# the macro places the drawn blocks and writes its LEF beside its GDS
+$(MACRO): layout/hoyvec.tcl layout/draw.tcl circuits/hoyvec.spice $(LAYOUT)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/hoyvec.tcl
+	test -s $@
+	test -s build/layout/hoyvec.lef
+
 # ---------------------------------------------------------------------------
 # Extraction with merged fingers
 # ---------------------------------------------------------------------------
 
-EXTRACTED := $(BLOCKS:%=build/extracted_merged/%.spice)
+EXTRACTED := $(BLOCKS:%=build/extracted_merged/%.spice) build/extracted_merged/hoyvec.spice
+TOP       := build/top/hoyvec.spice
 
-extract: $(EXTRACTED)
+extract: $(EXTRACTED) $(TOP)
 
 build/extracted_merged/%.spice: layout/extract.tcl build/layout/%.gds circuits/%.spice
 	CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl
 	test -s $@
+
+# top level of the benches, with the top-level wiring from the macro's
+# extraction
+$(TOP): benches/top.tcl circuits/hoyvec.spice $(EXTRACTED)
+	tclsh benches/top.tcl circuits/hoyvec.spice build/extracted_merged $@
 
 # datasheet plots from the recorded runs and the drawn core, not run in CI
 plots: layout

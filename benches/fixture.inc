@@ -2,7 +2,7 @@
 * fixture.inc    source, device and mixer load shared by the benches
 * ---------------------------------------------------------------------------
 
-.include circuits/hoyvec.spice
+.include build/top/hoyvec.spice
 
 * ---------------------------------------------------------------------------
 * Supply

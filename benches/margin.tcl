@@ -16,7 +16,7 @@ namespace import recording::fail recording::read_text recording::write_text
 # Environment
 # ---------------------------------------------------------------------------
 
-set top [file join $project circuits hoyvec.spice]
+set top [file join $project build top hoyvec.spice]
 set environment [deck::environment $top]
 dict with environment {}
 

@@ -10,13 +10,14 @@
 set project [file dirname [file dirname [file normalize [info script]]]]
 source [file join $project measure model.tcl]
 source [file join $project benches deck.tcl]
+source [file join $project measure netlist.tcl]
 namespace import recording::fail recording::write_text
 
 # ---------------------------------------------------------------------------
 # Environment
 # ---------------------------------------------------------------------------
 
-set top [file join $project circuits hoyvec.spice]
+set top [file join $project build top hoyvec.spice]
 set environment [deck::environment $top]
 dict with environment {}
 
@@ -103,20 +104,27 @@ proc level_windows {} {
         [expr {2 * $slot - $window}] [expr {2 * $slot}]]
 }
 
-# wire loads of the top level, on the filter's nets and on the others
-set filter_wire_loads "CWL1   LNA_P   0  10f
-CWL2   LNA_N   0  10f
-CWI1   IP      0  10f
-CWI2   IN      0  10f
-CWQ1   QP      0  10f
-CWQ2   QN      0  10f"
-set other_wire_loads "CWS1   SUMP    0  10f
-CWS2   SUMN    0  10f
-CWB1   IB_LNA  0  20f
-CWB2   IB_VM   0  20f
-CWB3   IB_OUT  0  20f
-CWB4   VCM_VM  0  20f
-CWB5   VCM_OUT 0  20f"
+# Top-level wiring on the nets of a block run, read from the benches' top
+# level. A capacitor to a net that the run does not hold goes to ground.
+proc wire_loads {nets} {
+    global top
+    set cards {}
+    foreach line [netlist::lines $top] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {![string match CT* [lindex $fields 0]] || [llength $fields] != 4} continue
+        lassign $fields name a b value
+        if {$a ni $nets && $b ni $nets} continue
+        set a [expr {$a in $nets ? $a : 0}]
+        set b [expr {$b in $nets ? $b : 0}]
+        if {$a ne $b} {
+            lappend cards "$name $a $b $value"
+        }
+    }
+    return [join $cards \n]
+}
+
+set filter_nets {LNA_P LNA_N IP IN QP QN}
+set other_nets  {SUMP SUMN IB_LNA IB_VM IB_OUT VCM_VM VCM_OUT}
 
 # ---------------------------------------------------------------------------
 # Front-end block run
@@ -155,9 +163,8 @@ XVM    VDD_REST 0 IP IN QP QN SUMP SUMN [deck::pin_ports] IB_VM  hoyvec_vm
 XOUT   VDD_REST 0 SUMP SUMN outp outn IB_OUT VCM_OUT  hoyvec_out
 [deck::mixer_load outp outn]
 
-* wire loads of the top level
-$filter_wire_loads
-$other_wire_loads
+* wiring of the top level
+[wire_loads [concat $filter_nets $other_nets]]
 
 [deck::pin_drivers 1]
 
@@ -247,8 +254,8 @@ VAMPN  outn  loadn  0
 IINJP  0  outp  dc 0 ac 0
 IINJN  0  outn  dc 0 ac 0 180
 
-* wire loads of the top level
-$other_wire_loads
+* wiring of the top level
+[wire_loads $other_nets]
 
 [deck::pin_drivers 1]
 

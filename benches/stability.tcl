@@ -5,8 +5,9 @@
 # The LNA loops are broken where each feedback resistor meets its gate node
 # (GP, GN), and the bias block's current loop where the gate of XMS meets the
 # error amplifier's output PO. measure/tian.tcl turns the two injections at
-# each break into T. The LNA's resistors and amplifier devices are found by
-# what they connect, because an extracted LNA numbers its devices afresh.
+# each break into T. The LNA's resistors and amplifier devices and the
+# bias's XMS are found by what they connect, because an extracted block
+# numbers its devices afresh.
 
 source [file join [file dirname [file normalize [info script]]] .. measure tian.tcl]
 source [file join [file dirname [file normalize [info script]]] deck.tcl]
@@ -231,25 +232,33 @@ proc find_resistor {lines cell one other} {
 }
 
 # the one MOS of a type (nfet, pfet) of a cell with its gate on a net and its
-# drain or source on another, as {name model}
-proc find_mos {lines cell type gate channel} {
+# drain or source on another, and its other end on a third net if one is
+# given, as {name model}
+proc find_mos {lines cell type gate channel {other ""}} {
     set gate [string tolower $gate]
     set channel [string tolower $channel]
+    set other [string tolower $other]
     set found {}
     foreach instance [instances $lines $cell] {
         lassign $instance name nodes model
-        if {[string match sky130_fd_pr__${type}_* $model] && [lindex $nodes 1] eq $gate
-                && $channel in [list [lindex $nodes 0] [lindex $nodes 2]]} {
-            lappend found [list $name $model]
+        set ends [list [lindex $nodes 0] [lindex $nodes 2]]
+        set index [lsearch -exact $ends $channel]
+        if {![string match sky130_fd_pr__${type}_* $model] || [lindex $nodes 1] ne $gate || $index < 0} {
+            continue
         }
+        if {$other ne "" && [lindex $ends [expr {1 - $index}]] ne $other} {
+            continue
+        }
+        lappend found [list $name $model]
     }
     if {[llength $found] != 1} {
-        fail "$cell holds [llength $found] $type with its gate on $gate and a channel on $channel, expected 1"
+        set also [expr {$other eq "" ? "" : " and the other on $other"}]
+        fail "$cell holds [llength $found] $type with its gate on $gate, a channel on $channel$also, expected 1"
     }
     return [lindex $found 0]
 }
 
-set top [file join circuits hoyvec.spice]
+set top [file join build top hoyvec.spice]
 if {![file readable $top]} {
     fail "cannot read $top"
 }
@@ -262,9 +271,9 @@ set amplifiers [list \
 set lines [probe_cell $netlist_lines hoyvec_lna [list \
     [list $feedback_p {1 2} GP BREAK_P] \
     [list $feedback_n {1 2} GN BREAK_N]]]
-set lines [probe_cell $lines hoyvec_bias {
-    {xms {2} PO GATE_S}
-}]
+set output_device [lindex [find_mos $netlist_lines hoyvec_bias pfet PO VS VDD] 0]
+set lines [probe_cell $lines hoyvec_bias [list \
+    [list $output_device {2} PO GATE_S]]]
 set cells [concat $lines [list ""] [probe_top [read_lines $top] {
     {hoyvec_lna  7 {TIAN_BREAK_P TIAN_GATE_P TIAN_BREAK_N TIAN_GATE_N}}
     {hoyvec_bias 7 {TIAN_GATE_S TIAN_PO}}

@@ -4,7 +4,7 @@ hoyvec bias start-up in the whole chain against a forced start
 * startup.sp    cold and forced start of two loaded chains
 * ---------------------------------------------------------------------------
 
-.include circuits/hoyvec.spice
+.include build/top/hoyvec.spice
 
 * ---------------------------------------------------------------------------
 * Supplies

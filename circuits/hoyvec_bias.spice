@@ -102,16 +102,4 @@ XRO2  VCM_OUT VSS VSS         sky130_fd_pr__res_high_po w=1.41 l=176.98
 * about 80 pF of gate in inversion, a quarter of the area of a MIM
 XCO   VSS   VCM_OUT VSS VSS   sky130_fd_pr__nfet_01v8   w=40   l=4    nf=4   m=60  ad=5.8 as=8.7 pd=42.9 ps=64.4
 
-* ---------------------------------------------------------------------------
-* Wire loads until drawn
-* ---------------------------------------------------------------------------
-
-CW1   PG    VSS   20f
-CW2   NG    VSS   10f
-CW3   VCM_VM VSS  10f
-CW4   VCM_OUT VSS 10f
-CW5   PO    VSS   5f
-CW6   VS    VSS   5f
-CW7   VX    VSS   5f
-
 .ends hoyvec_bias

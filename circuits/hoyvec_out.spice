@@ -42,21 +42,12 @@ XCASP    OUTP   VDD      CASP  VSS  sky130_fd_pr__nfet_01v8  w=112  l=0.15  nf=1
 * ---------------------------------------------------------------------------
 * Loads
 * ---------------------------------------------------------------------------
-XRLP     VDD    OUTP     VSS  sky130_fd_pr__res_high_po  w=5.73  l=2.4
-XRLN     VDD    OUTN     VSS  sky130_fd_pr__res_high_po  w=5.73  l=2.4
-
-* ---------------------------------------------------------------------------
-* Wire loads until drawn
-* ---------------------------------------------------------------------------
-* Gate nodes carry the coupling MIMs' bottom plates, about 3% of 1 pF.
-CWGP     GATEP   VSS  35f
-CWGN     GATEN   VSS  35f
-CWCP     CASP    VSS  2f
-CWCN     CASN    VSS  2f
-CWOP     OUTP    VSS  10f
-CWON     OUTN    VSS  10f
-CWT      TAIL    VSS  5f
-CWI      IB_OUT  VSS  5f
-CWV      VCM_OUT VSS  5f
+* Each load is two 2.85 um legs in parallel, so that the P and N legs
+* interleave. Series halves would double the head resistance, and two legs
+* of the kit's 2.85 um width are within 0.3% of one 5.73 um leg.
+XRLP1    VDD    OUTP     VSS  sky130_fd_pr__res_high_po  w=2.85  l=2.4
+XRLP2    VDD    OUTP     VSS  sky130_fd_pr__res_high_po  w=2.85  l=2.4
+XRLN1    VDD    OUTN     VSS  sky130_fd_pr__res_high_po  w=2.85  l=2.4
+XRLN2    VDD    OUTN     VSS  sky130_fd_pr__res_high_po  w=2.85  l=2.4
 
 .ends hoyvec_out

@@ -24,7 +24,12 @@ if {[llength $drawn] == 0} {
 }
 set layouts [lmap block $drawn {format build/layout/%s.gds $block}]
 
-foreach path [list $band_csv $sweep_csv {*}$layouts] {
+# the macro, and its abstract for the pin map
+lappend drawn hoyvec
+lappend layouts build/layout/hoyvec.gds
+set lef build/layout/hoyvec.lef
+
+foreach path [list $band_csv $sweep_csv $lef {*}$layouts] {
     if {![file readable $path]} {
         fail "cannot read $path"
     }
@@ -287,10 +292,91 @@ foreach block $drawn gds $layouts {
 }
 
 # ---------------------------------------------------------------------------
+# Pin map
+# ---------------------------------------------------------------------------
+
+# A pin is drawn wherever its LEF geometry meets the macro's lower or upper
+# edge, as {name edge x}, so a net with two ways in shows both.
+set text [read_text $lef]
+if {![regexp {SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)} $text -> width height]
+        || ![regexp {ORIGIN\s+([-0-9.]+)\s+([-0-9.]+)} $text -> origin_x origin_y]} {
+    fail "$lef gives no SIZE or ORIGIN"
+}
+set pins {}
+set names {}
+set name ""
+foreach line [split $text \n] {
+    if {[regexp {^\s*PIN (\S+)} $line -> opened]} {
+        set name $opened
+        lappend names $name
+        set seen {}
+    } elseif {$name ne "" && [regexp "^\\s*END $name\\s*$" $line]} {
+        if {$seen eq ""} {
+            fail "$lef: pin $name does not reach the lower or upper edge"
+        }
+        set name ""
+    } elseif {$name ne ""
+            && [regexp {RECT\s+([-0-9.]+)\s+([-0-9.]+)\s+([-0-9.]+)\s+([-0-9.]+)} $line -> x1 y1 x2 y2]} {
+        set x [expr {round(($x1 + $x2) / 2.0 + $origin_x)}]
+        if {abs($y1 + $origin_y) < 0.01} {
+            set edge bottom
+        } elseif {abs($y2 + $origin_y - $height) < 0.01} {
+            set edge top
+        } else {
+            continue
+        }
+        if {[list $edge $x] ni $seen} {
+            lappend seen [list $edge $x]
+            lappend pins [list $name $edge [expr {($x1 + $x2) / 2.0 + $origin_x}]]
+        }
+    }
+}
+if {[llength $names] != 18} {
+    fail "$lef holds [llength $names] pins, expected 18"
+}
+
+# The twelve control pins lie 0.8 um apart, so they share one label.
+set controls {}
+set labels {}
+set points {}
+foreach pin $pins {
+    lassign $pin name edge x
+    set y [expr {$edge eq "top" ? $height : 0}]
+    lappend points "$x $y"
+    if {[regexp {^[IQ]_} $name]} {
+        lappend controls $x
+        continue
+    }
+    if {$edge eq "top"} {
+        # the two outputs stand 4 um apart, so their labels go either side
+        set side [expr {[string match *_P $name] ? -1 : 1}]
+        set align [expr {$side < 0 ? "right" : "left"}]
+        lappend labels "set label '$name' at [expr {$x + 3 * $side}],[expr {$height + 8}] $align font ',8'"
+    } else {
+        lappend labels "set label '$name' at $x,-4 rotate by 90 right font ',8'"
+    }
+}
+set middle [expr {([tcl::mathfunc::min {*}$controls] + [tcl::mathfunc::max {*}$controls]) / 2.0}]
+lappend labels "set label 'I_B0 .. Q_SGN_B' at $middle,-4 rotate by 90 right font ',8'"
+write_text [file join $work pins.dat] "[join $points \n]\n"
+
+gnuplot pins "set terminal pngcairo size 600,600 font 'sans,9' noenhanced
+set output 'doc/hoyvec_pins.png'
+set size ratio -1
+set xrange \[-40:[expr {$width + 40}]\]
+set yrange \[-95:[expr {$height + 70}]\]
+set xlabel 'x (um)'
+set ylabel 'y (um)'
+set object 1 rect from 0,0 to $width,$height fc rgb '#e8eef8' fs solid border lc rgb '#303030'
+[join $labels \n]
+unset key
+plot '[file join $work pins.dat]' using 1:2 with points pt 5 ps 0.8 lc rgb '#d03030'"
+
+# ---------------------------------------------------------------------------
 # Sizes
 # ---------------------------------------------------------------------------
 
-foreach name [list band_gain band_phase constellation {*}[lmap block $drawn {format %s_layout $block}]] {
+foreach name [list band_gain band_phase constellation hoyvec_pins {*}[lmap block $drawn {format %s_layout $block}]] {
     set path doc/$name.png
     if {![file exists $path]} {
         fail "$path was not written"

@@ -78,14 +78,20 @@ set file [open flat.spice]
 set lines [split [read $file] \n]
 close $file
 
+# Magic's own .subckt card, with its continuation lines, gives way to the
+# schematic's port order.
 set netlist {}
 set nodes {}
+set header 0
 foreach line $lines {
     if {[regexp {^\.subckt\s} $line]} {
         lappend netlist "* $cell, extracted by Magic with merged fingers"
         lappend netlist ".subckt $cell $ports"
+        set header 1
         continue
     }
+    if {$header && [string index $line 0] eq "+"} continue
+    set header 0
     if {[regexp {^\.ends} $line]} {
         lappend netlist ".ends $cell"
         continue
