@@ -41,6 +41,23 @@ proc read_devices {path} {
     return $devices
 }
 
+# finger width, length and finger count of a schematic MOS, from the
+# devices that the script read, or from another set if given
+proc mos_size {name {devices ""}} {
+    if {$devices eq ""} {
+        set devices $::devices
+    }
+    set params [dict get $devices $name]
+    set nf [dict get $params nf]
+    return [list [expr {double([dict get $params w]) / $nf}] [dict get $params l] $nf]
+}
+
+# width and length of a schematic resistor or MIM
+proc plain_size {name} {
+    set params [dict get $::devices $name]
+    return [list [dict get $params w] [dict get $params l]]
+}
+
 # ---------------------------------------------------------------------------
 # Shapes
 # ---------------------------------------------------------------------------

@@ -11,18 +11,6 @@ open_block hoyvec_bias
 
 set devices [read_devices [file join $root circuits hoyvec_bias.spice]]
 
-# finger width, length and finger count of a schematic MOS
-proc mos_size {name} {
-    set params [dict get $::devices $name]
-    set nf [dict get $params nf]
-    return [list [expr {double([dict get $params w]) / $nf}] [dict get $params l] $nf]
-}
-
-proc plain_size {name} {
-    set params [dict get $::devices $name]
-    return [list [dict get $params w] [dict get $params l]]
-}
-
 # The mirror arrays are drawn in two-finger units of one finger size, so
 # every device in an array must share it and have an even finger count.
 set unit_w 0

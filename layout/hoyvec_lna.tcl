@@ -11,19 +11,6 @@ open_block hoyvec_lna
 
 set devices [read_devices [file join $root circuits hoyvec_lna.spice]]
 
-# finger width, length and finger count of a schematic MOS
-proc mos_size {name} {
-    set params [dict get $::devices $name]
-    set nf [dict get $params nf]
-    return [list [expr {double([dict get $params w]) / $nf}] [dict get $params l] $nf]
-}
-
-# width and length of a schematic resistor or MIM
-proc plain_size {name} {
-    set params [dict get $::devices $name]
-    return [list [dict get $params w] [dict get $params l]]
-}
-
 # The two halves of each pair must be drawn alike, so the script stops
 # where the schematic gives them different sizes.
 foreach {first second} {MNP MNN MPP MPN RFP RFN CIP CIN CHP CHN RHP RHN} {

@@ -11,18 +11,6 @@ open_block hoyvec_out
 
 set devices [read_devices [file join $root circuits hoyvec_out.spice]]
 
-# finger width, length and finger count of a schematic MOS
-proc mos_size {name} {
-    set params [dict get $::devices $name]
-    set nf [dict get $params nf]
-    return [list [expr {double([dict get $params w]) / $nf}] [dict get $params l] $nf]
-}
-
-proc plain_size {name} {
-    set params [dict get $::devices $name]
-    return [list [dict get $params w] [dict get $params l]]
-}
-
 foreach {first second} {INP INN CASP CASN CCP CCN RBP RBN RLP1 RLP2 RLP1 RLN1 RLN1 RLN2} {
     if {[dict get $devices $first] ne [dict get $devices $second]} {
         error "X$first and X$second differ in the schematic, and the block is drawn as one size"

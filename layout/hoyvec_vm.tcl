@@ -12,19 +12,12 @@ open_block hoyvec_vm
 set slice_devices [read_devices [file join $root circuits hoyvec_slice.spice]]
 set core_devices  [read_devices [file join $root circuits hoyvec_vm.spice]]
 
-# finger width, length and finger count of a schematic MOS
-proc mos_size {devices name} {
-    set params [dict get $devices $name]
-    set nf [dict get $params nf]
-    return [list [expr {double([dict get $params w]) / $nf}] [dict get $params l] $nf]
-}
-
-lassign [mos_size $slice_devices TAIL] tail_w tail_l tail_nf
-lassign [mos_size $slice_devices SW]   switch_w switch_l switch_nf
-lassign [mos_size $slice_devices PP]   pair_w pair_l pair_nf
-lassign [mos_size $slice_devices Q1]   quad_w quad_l quad_nf
-lassign [mos_size $slice_devices PU]   pullup_w pullup_l pullup_nf
-lassign [mos_size $core_devices DIODE] diode_w diode_l diode_nf
+lassign [mos_size TAIL  $slice_devices] tail_w tail_l tail_nf
+lassign [mos_size SW    $slice_devices] switch_w switch_l switch_nf
+lassign [mos_size PP    $slice_devices] pair_w pair_l pair_nf
+lassign [mos_size Q1    $slice_devices] quad_w quad_l quad_nf
+lassign [mos_size PU    $slice_devices] pullup_w pullup_l pullup_nf
+lassign [mos_size DIODE $core_devices]  diode_w diode_l diode_nf
 
 set load_params [dict get $core_devices RP1]
 set load_w [dict get $load_params w]
