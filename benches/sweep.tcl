@@ -162,6 +162,8 @@ foreach point $points {
     lassign [dict get $results $point] gain phase status
     lappend rows [join [list {*}$point $gain $phase $status] ,]
 }
+# the commit is read before the CSV file changes the tree
+lassign [stamp] commit date
 file mkdir [file dirname $csv_path]
 write_text $csv_path "[join $rows \n]\n"
 
@@ -305,7 +307,6 @@ and leave gain and phase empty.
 [join $failure_rows \n]"
 }
 
-lassign [stamp] commit date
 set csv_name [string map [list $root/ {}] $csv_path]
 
 write_text $md_path "# Model sweep
