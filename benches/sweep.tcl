@@ -287,6 +287,8 @@ foreach cell {hoyvec_bias hoyvec_lna hoyvec_ppf hoyvec_vm hoyvec_out} {
 }
 if {$extracted eq {}} {
     set netlists "every block from its schematic"
+} elseif {$schematic eq {}} {
+    set netlists "every block extracted from its layout"
 } else {
     set netlists "[join $extracted {, }] extracted from its layout and [join $schematic {, }]\
         from their schematics"
