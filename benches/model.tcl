@@ -5,7 +5,8 @@
 # The front-end run measures the LNA and the filter with the VM core and
 # output stage as their load, and the back-end run the VM core, driven at its
 # gates, and the output stage. The bench wires these runs itself, so only the
-# chain run sees the top level's wiring.
+# chain run sees the top level's connections. Both block runs carry the top
+# level's wiring capacitance on the nets that they hold.
 
 set project [file dirname [file dirname [file normalize [info script]]]]
 source [file join $project measure model.tcl]

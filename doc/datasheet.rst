@@ -18,12 +18,12 @@ slice runs at the same current density. A cascode output stage drives the
 mixer input, and a beta multiplier with start-up biases every block. Codes
 and signs are pins, and there is no on-chip logic.
 
-At typical conditions the gain is 20.1 dB, the noise figure 7.3 dB, the
-input 1 dB compression point -18.3 dBm and the supply power 43.4 mW. The
-RMS phase error over the eight states is 1.1 degrees before any
+At typical conditions the gain is 20.2 dB, the noise figure 7.2 dB, the
+input 1 dB compression point -18.5 dBm and the supply power 43.4 mW. The
+RMS phase error over the eight states is 1.2 degrees before any
 calibration. These figures are from the sign-off run (``runs/signoff.md``)
-at tt, with the LNA, the filter and the VM core extracted and the output
-stage and the bias schematic.
+at tt, with every block extracted. The IP is one macro of 391.72 x
+314.00 um (section 7).
 
 ::
 
@@ -53,8 +53,8 @@ Q_SGN, Q_SGN_B      input      Q sign, true and complement
 
 The output stage's loads drop about 0.6 V at every corner, because its
 current follows VDD/R (section 4.2). The model parameters fitted to the
-drawn front end in ``runs/signoff.md`` put the output common mode at 1.19 V
-at tt, 1.12 V at ss and 1.26 V at ff.
+extracted chain in ``runs/signoff.md`` put the output common mode at 1.19 V
+at tt, 1.14 V at ss and 1.24 V at ff.
 
 Control pins swing between VSS and VDD. Each is decoupled inside by a
 2 pF MIM capacitor, so a driver with 500 ohm of output resistance settles
@@ -94,14 +94,15 @@ source is 100 ohm differential, and the load is the mixer input model
 is referred to half the source EMF. Typical values are at tt, and minimum
 and maximum values are the least and greatest of tt, ss and ff.
 
-Every figure is marked with its source. "Drawn front end" means that the
-LNA, the filter and the VM core are simulated from their extracted layouts
-(capacitance only) and the output stage and the bias from their schematic
-netlists, which is how every transistor figure of the chain here was made.
-signoff's own tables call these figures schematic, because two of the five
-blocks are not drawn. "Layout" means a drawn block alone, in its own
-configuration. "Model" means the Verilog-A
-model of section 6. The runs are ``runs/signoff.md`` (``make record``, the
+Every figure is marked with its source. "Extracted" means that every
+block is simulated from its own extracted layout (capacitance only, the
+fingers of each device merged) and the top-level routes as capacitors read
+from the macro's extraction (section 7.1), which is how every transistor
+figure of the chain here was made. signoff's own tables call these figures
+configured, because the chain's configuration takes them from netlists
+that the project builds. "Macro" means the macro's own flat extraction, in
+its own configuration, and "layout" a drawn block alone, in its own
+configuration. "Model" means the Verilog-A model of section 6. The runs are ``runs/signoff.md`` (``make record``, the
 sign-off run), ``runs/crossings.md`` (``make crossings``, settling and power
 at the three corners, and the crossed corners) and ``runs/band.csv``
 (``make band``).
@@ -129,143 +130,143 @@ The characteristics at the three corners are listed below.
      - Unit
      - Source
    * - Gain, worst state, 2.40 to 2.48 GHz, max gain
-     - 18.93
-     - 20.07
-     - 20.52
+     - 19.10
+     - 20.17
+     - 20.57
      - dB
-     - drawn front end, ``runs/signoff.md``; min at ff, max at ss
+     - extracted, ``runs/signoff.md``; min at ff, max at ss
    * - Gain, best state, 2.40 to 2.48 GHz, max gain
-     - 19.78
-     - 20.92
-     - 21.59
+     - 19.94
+     - 21.04
+     - 21.65
      - dB
-     - drawn front end, ``runs/band.csv``; min at ff, max at ss
+     - extracted, ``runs/band.csv``; min at ff, max at ss
    * - RMS phase error over the eight states
      -
-     - 1.11
-     - 1.11
+     - 1.16
+     - 1.16
      - deg
-     - drawn front end, ``runs/signoff.md``; max at tt
+     - extracted, ``runs/signoff.md``; max at tt
    * - RMS phase error, 30 mismatch samples at tt
      -
      -
-     - 1.55
+     - 1.47
      - deg
-     - drawn front end, ``runs/signoff.md``
+     - extracted, ``runs/signoff.md``
    * - RMS gain error over the eight states
      -
      - 0.24
      - 0.29
      - dB
-     - drawn front end, ``runs/signoff.md``; max at ss
+     - extracted, ``runs/signoff.md``; max at ss
    * - RMS phase error over the eight min-gain states
      -
-     - 0.44
-     - 1.10
+     - 0.49
+     - 1.07
      - deg
-     - drawn front end, ``runs/signoff.md``; max at ss
+     - extracted, ``runs/signoff.md``; max at ss
    * - RMS gain error over the eight min-gain states
      -
      - 0.22
      - 0.25
      - dB
-     - drawn front end, ``runs/signoff.md``; max at ss
+     - extracted, ``runs/signoff.md``; max at ss
    * - Gain control range, every state
      - 12.50
-     - 12.68
+     - 12.67
      -
      - dB
-     - drawn front end, ``runs/signoff.md``; min at ff
+     - extracted, ``runs/signoff.md``; min at ff
    * - Phase change from max to min gain, every state
      -
-     - 3.9
-     - 4.6
+     - 4.0
+     - 4.7
      - deg
-     - drawn front end, ``runs/band.csv``; max at ff
+     - extracted, ``runs/band.csv``; max at ff
    * - Input 1 dB compression, max gain
-     - -19.82
-     - -18.34
-     - -17.02
+     - -20.13
+     - -18.50
+     - -17.34
      - dBm
-     - drawn front end, ``runs/signoff.md``; min at ss
+     - extracted, ``runs/signoff.md``; min at ss
    * - Input IP3, two tones at 2.43 and 2.45 GHz
      -
-     - -8.44
+     - -8.60
      -
      - dBm
-     - drawn front end, ``runs/signoff.md``, tt only
+     - extracted, ``runs/signoff.md``, tt only
    * - Noise figure at 2.44 GHz, max gain
-     - 6.69
-     - 7.30
-     - 7.67
+     - 6.63
+     - 7.25
+     - 7.61
      - dB
-     - drawn front end, ``runs/signoff.md``; max at ff
+     - extracted, ``runs/signoff.md``; max at ff
    * - S11 across the band
      -
-     - -7.97
+     - -7.98
      - -6.70
      - dB
-     - drawn front end, ``runs/signoff.md``; max at ss
+     - extracted, ``runs/signoff.md``; max at ss
    * - Supply power, state 1, max gain
-     - 30.0
+     - 29.8
      - 43.4
-     - 61.2
+     - 61.4
      - mW
-     - drawn front end, ``runs/crossings.md``; min at ss, max at ff
+     - extracted, ``runs/crossings.md``; min at ss, max at ff
    * - Settling time after a code change, slowest setting
-     - 5.78
-     - 6.61
-     - 7.85
+     - 6.20
+     - 7.02
+     - 8.26
      - ns
-     - drawn front end, ``runs/crossings.md``; min at ff, max at ss
+     - extracted, ``runs/crossings.md``; min at ff, max at ss
    * - Gain and phase 10 ns after a code change, against ac
      -
-     - 0.041, 0.10
+     - 0.049, 0.10
      - 0.062, 0.48
      - dB, deg
-     - drawn front end, ``runs/signoff.md`` (tt), ``runs/crossings.md`` (ss, ff); max at ff
+     - extracted, ``runs/signoff.md`` (tt), ``runs/crossings.md`` (ss, ff); max at ff
    * - Output common-mode step after a code change
      -
-     - 163
-     - 195
+     - 178
+     - 191
      - mV
-     - drawn front end, ``runs/crossings.md``; max at ss
+     - extracted, ``runs/crossings.md``; max at ss
    * - Output common mode back within 20 mV after a code change
      -
-     - 5.8
      - 6.2
+     - 6.6
      - ns
-     - drawn front end, ``runs/crossings.md``; max at ss
+     - extracted, ``runs/crossings.md``; max at ss
    * - LNA loop modulus margin, min of \|1 + T\|
      - 0.924
-     - 0.928
+     - 0.927
      -
      -
-     - drawn front end, ``runs/signoff.md``; min at ff
+     - extracted, ``runs/signoff.md``; min at ff
    * - Bias output-current loop modulus margin, min of \|1 + T\|
-     - 0.706
-     - 0.718
+     - 0.660
+     - 0.674
      -
      -
-     - drawn front end, ``runs/signoff.md``; min at ff
+     - extracted, ``runs/signoff.md``; min at ff
    * - Operating margin, smallest vds - vdsat, max and min gain
-     - 137.2
+     - 135.7
      - 172.8
      -
      - mV
-     - drawn front end, ``runs/signoff.md``; min at ss
+     - extracted, ``runs/signoff.md``; min at ss
    * - Bias start-up, cold over forced start, whole chain
-     - 0.9990
+     - 0.9989
      - 1.0008
      - 1.0008
      -
-     - drawn front end, ``runs/signoff.md``; min at ss, max at tt
+     - extracted, ``runs/signoff.md``; min at ss, max at tt
    * - Model phase agreement, 24 settings
      -
-     - 0.46
-     - 0.69
+     - 0.47
+     - 0.70
      - deg
-     - model against drawn front end, ``runs/signoff.md``; max at ff
+     - model against extracted, ``runs/signoff.md``; max at ff
 
 The operating margin is taken over every conducting transistor of the
 whole chain, with its real loads, at maximum gain (state 1) and at the
@@ -284,7 +285,7 @@ resistance. The VM core keeps that law because the VDD/R law there raised
 the noise figure at ff to 8.04 dB, in a scratch run with ideal current
 sources for the bias outputs that is not recorded (Hoyvec design notes,
 note 1.7). The
-power is 61.2 mW at ff and 57.9 mW at its worst crossing (tt, 1.8 V, 85 C,
+power is 61.4 mW at ff and 57.9 mW at its worst crossing (tt, 1.8 V, 85 C,
 res low, ``runs/crossings.md``). Both miss the 55 mW target that was set
 for these corners (section 8).
 
@@ -300,16 +301,16 @@ output pair's gates. The same bench takes the common mode as the offset of
 one-cycle fits, and gives the largest excursion from its level at the end
 of the slot and the time after which it stays within 20 mV of that level.
 It fails a run whose common mode still moves at the end of a slot. The
-worst crossing gives 211 mV and 7.0 ns (ss, 1.71 V, 85 C, res high).
+worst crossing gives 209 mV and 7.8 ns (ff, 1.89 V, 85 C, res high).
 
 4.3 Gain and phase across the band
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The figures below show the gain and the phase of all 16 settings from 2.40
 to 2.48 GHz at the three corners, from ``runs/band.csv`` (ac bench,
-drawn front end). Phases are relative to setting 0 at the same frequency.
+extracted). Phases are relative to setting 0 at the same frequency.
 At every frequency of the band each diagonal state (1, 3, 5 and 7) sits
-0.46 to 0.49 dB above each axis state at tt, and 0.28 to 0.72 dB above it
+0.45 to 0.51 dB above each axis state at tt, and 0.30 to 0.73 dB above it
 over the three corners, as 11 times the square root of 2 exceeds 15 by 4%.
 
 .. image:: band_gain.png
@@ -343,22 +344,21 @@ the antenna port.
 
 Hoyvec's gain, noise figure and input 1 dB compression at tt, ss and ff are
 read from the recorded sign-off run (``runs/signoff.md``, ``make record``),
-and come from the transistor chain with the LNA, the filter and the VM core
-extracted. The gain is that of the max_gain row, the worst of the eight
+and come from the transistor chain with every block extracted. The gain is that of the max_gain row, the worst of the eight
 states across the band, so the mixer's share is not understated. The tables below are generated by
 ``tclsh doc/link_budget.tcl``, which stops with an error when a figure is
 missing from the record.
 
 The cascade at tt is listed below, with Hoyvec's figures read from
-``runs/signoff.md`` (commit eef9f5f).
+``runs/signoff.md`` (commit 4d39e4f).
 
 =====================  =====  ==========  ===========  =========  =======  ===========
 Stage                  Gain   Noise       Compression  Sum        Sum      Sum
                        (dB)                            gain (dB)  NF (dB)  IP1dB (dBm)
 =====================  =====  ==========  ===========  =========  =======  ===========
 Feed, antenna to RFIN  -0.50  NF 0.50 dB               -0.50      0.50
-Hoyvec, tt             20.07  NF 7.30 dB  -18.34 dBm   19.57      7.80     -17.84
-Mixer input                   5.0 nV/√Hz  0.80 V peak             8.27     -19.50
+Hoyvec, tt             20.17  NF 7.25 dB  -18.50 dBm   19.67      7.75     -18.00
+Mixer input                   5.0 nV/√Hz  0.80 V peak             8.21     -19.64
 =====================  =====  ==========  ===========  =========  =======  ===========
 
 The element's figures at each locked corner are listed below.
@@ -368,9 +368,9 @@ Corner  Hoyvec  Hoyvec      Hoyvec  Hoyvec  Element  Element  Element  NF added
         gain    transducer  NF      IP1dB   gain     NF       IP1dB    by mixer
         (dB)    gain (dB)   (dB)    (dBm)   (dB)     (dB)     (dBm)    (dB)
 ======  ======  ==========  ======  ======  =======  =======  =======  ========
-tt      20.07   10.07       7.30    -18.34  19.57    8.27     -19.50   0.47
-ss      20.52   10.52       6.69    -19.82  20.02    7.68     -20.67   0.49
-ff      18.93   8.93        7.67    -17.02  18.43    8.72     -18.24   0.56
+tt      20.17   10.17       7.25    -18.50  19.67    8.21     -19.64   0.47
+ss      20.57   10.57       6.63    -20.12  20.07    7.62     -20.92   0.49
+ff      19.10   9.10        7.61    -17.34  18.60    8.66     -18.51   0.54
 ======  ======  ==========  ======  ======  =======  =======  =======  ========
 
 The last column is the noise figure that the assumed mixer adds behind
@@ -426,7 +426,8 @@ min-gain states and eight signed code pairs outside the code table, two a
 quadrant. The off-table pairs are (13, 5), (5, 13), (-7, 9), (-12, 5),
 (-9, -6), (-5, -14), (6, -10) and (14, -7) as (I, Q), and their magnitudes
 are used by neither the code table nor the fit. The bench wires the block
-runs itself, so the top level's wiring is seen only by the chain run.
+runs itself and adds the top level's wiring on the nets that each run
+holds, as ``build/top/hoyvec.spice`` gives it.
 
 * The front-end run drives the LNA from the 100 ohm source, loaded by the
   filter, the VM core, the output stage and the mixer input. It gives the
@@ -453,23 +454,23 @@ The parameters fitted at tt are listed below. Those of ss and ff are in
 ====================  ========================================  ==========================================
 Parameter             Value at tt                               Meaning
 ====================  ========================================  ==========================================
-in_g, in_c            5.045 mS, 237.0 fF                        input admittance
-lna                   -3.472 + j2.939                           LNA gain, RFIN to filter input
+in_g, in_c            5.067 mS, 238.1 fF                        input admittance
+lna                   -3.501 + j2.934                           LNA gain, RFIN to filter input
 lna_u1db              0.286 V                                   LNA input amplitude at 1 dB compression
-ppf_i                 -0.3940 - j0.2378                         filter I gain with no slice conducting
-ppf_q                 -0.3954 - j0.2384                         filter Q gain on j v_lna
-load_ii, load_iq      0.0107 + j0.00587, 0.000228 - j0.000799   pull of the I output per I and per Q slice
-load_qi, load_qq      -0.000159 + j0.000830, 0.0107 + j0.00348  pull of the Q output per I and per Q slice
-vga_i0, vga_q0        -0.08504 + j0.08997, -0.08507 + j0.08995  bit 0 gain, gate to summing node
-vga_i1, vga_q1        -0.1689 + j0.1788, -0.1690 + j0.1787      bit 1 gain, gate to summing node
-vga_i2, vga_q2        -0.3372 + j0.3567, -0.3374 + j0.3566      bit 2 gain, gate to summing node
-vga_i3, vga_q3        -0.6757 + j0.7136, -0.6765 + j0.7130      bit 3 gain, gate to summing node
-sum_load              0.00288 + j0.00136                        summing-node pull per conducting slice
+ppf_i                 -0.3959 - j0.2414                         filter I gain with no slice conducting
+ppf_q                 -0.3982 - j0.2431                         filter Q gain on j v_lna
+load_ii, load_iq      0.0108 + j0.00598, 0.000241 - j0.000814   pull of the I output per I and per Q slice
+load_qi, load_qq      -0.000170 + j0.000842, 0.0108 + j0.00357  pull of the Q output per I and per Q slice
+vga_i0, vga_q0        -0.08647 + j0.08949, -0.08649 + j0.08947  bit 0 gain, gate to summing node
+vga_i1, vga_q1        -0.1717 + j0.1779, -0.1718 + j0.1778      bit 1 gain, gate to summing node
+vga_i2, vga_q2        -0.3428 + j0.3549, -0.3430 + j0.3547      bit 2 gain, gate to summing node
+vga_i3, vga_q3        -0.6869 + j0.7098, -0.6878 + j0.7092      bit 3 gain, gate to summing node
+sum_load              0.00288 + j0.00139                        summing-node pull per conducting slice
 vga_u1db              0.225 V                                   gate amplitude at 1 dB compression
-out_gm                0.009471 - j0.0006057                     output transconductance (S)
-out_g, out_c          2.474 mS, 41.5 fF                         output admittance, differential
-out_rcm, out_vcm      10 kohm, 1.191 V                          output common mode
-out_u1db              0.290 V                                   summing-node amplitude at 1 dB compression
+out_gm                0.009543 - j0.0007470                     output transconductance (S)
+out_g, out_c          2.468 mS, 45.3 fF                         output admittance, differential
+out_rcm, out_vcm      10 kohm, 1.192 V                          output common mode
+out_u1db              0.287 V                                   summing-node amplitude at 1 dB compression
 idd_fixed, idd_slice  18.22 mA, 0.267 mA                        supply current
 ====================  ========================================  ==========================================
 
@@ -493,54 +494,54 @@ compression bench's.
      - ff
      - Limit
    * - Phase agreement, worst of 24 settings (deg)
-     - 0.458
-     - 0.315
-     - 0.691
+     - 0.471
+     - 0.327
+     - 0.698
      - at most 3
    * - Phase agreement, eight max-gain states (deg)
-     - 0.458
-     - 0.315
-     - 0.691
+     - 0.471
+     - 0.327
+     - 0.698
      -
    * - Phase agreement, eight min-gain states (deg)
-     - 0.286
-     - 0.117
-     - 0.328
+     - 0.298
+     - 0.129
+     - 0.312
      -
    * - Phase agreement, eight off-table pairs (deg)
-     - 0.346
-     - 0.242
-     - 0.691
+     - 0.356
+     - 0.250
+     - 0.697
      -
    * - Gain agreement, worst of 24 settings (dB)
-     - 0.083
-     - 0.030
-     - 0.260
+     - 0.139
+     - 0.099
+     - 0.291
      -
    * - Gain agreement, eight max-gain states (dB)
-     - 0.033
-     - 0.024
-     - 0.075
+     - 0.091
+     - 0.093
+     - 0.054
      -
    * - Gain agreement, eight min-gain states (dB)
-     - 0.083
-     - 0.030
-     - 0.260
+     - 0.139
+     - 0.099
+     - 0.291
      -
    * - Gain agreement, eight off-table pairs (dB)
-     - 0.027
-     - 0.025
-     - 0.097
+     - 0.072
+     - 0.092
+     - 0.067
      -
    * - Input 1 dB compression, model (dBm)
-     - -18.29
-     - -19.83
-     - -16.59
+     - -18.44
+     - -20.10
+     - -17.00
      -
    * - Input 1 dB compression, compression bench (dBm)
-     - -18.34
-     - -19.82
-     - -17.02
+     - -18.50
+     - -20.13
+     - -17.34
      -
 
 The figures are from the model section of ``runs/signoff.md``, which also
@@ -550,8 +551,8 @@ at the compression bench's levels. The run time of each model bench run is
 not given in that record and is not restated here.
 
 The planted Q-polarity fault, in which the filter's Q outputs reach the VM
-core crossed at the top level, turns the agreement to 179.6 to 179.9
-degrees at the three corners (179.8 at tt, 179.9 at ss and 179.6 at ff, in
+core crossed at the top level, turns the agreement to 179.7 to 179.9
+degrees at the three corners (179.7 at tt, 179.9 at ss and 179.7 at ff, in
 the fault runs of the recorded sign-off run) and fails the row, while the
 block runs cannot see it.
 
@@ -566,10 +567,10 @@ bowed a little by the filter's load terms and the summing-node load.
 .. image:: constellation.png
 
 A phase can be set at a near-constant gain with any point within 0.5 dB of
-the chosen gain. At the gain of state 0 (20.23 dB at tt) that band holds
-178 points, and around the full circle no step between neighbours exceeds
+the chosen gain. At the gain of state 0 (20.39 dB at tt) that band holds
+182 points, and around the full circle no step between neighbours exceeds
 4.47 degrees, so every phase lies within 2.24 degrees of a point. Six dB
-lower the band holds 36 points, and the largest step is 19.2 degrees. The
+lower the band holds 34 points, and the largest step is 19.3 degrees. The
 codes of both bands are listed in ``runs/sweep.md``.
 
 6.6 Use and limits
@@ -587,12 +588,18 @@ must be avoided in a transient, because the quadrature is a derivative.
 7. Layout
 ---------
 
-Three of the five blocks are drawn by Magic Tcl scripts from the kit's
-device generators, and each passes its own configuration with no DRC error
-and an LVS match (``runs/signoff.md``). The chain is simulated from their
-extractions, capacitance only, with the fingers of each device merged
-(``make extract``). The output stage and the bias are not drawn yet. The
-areas below are signoff's figures of each block's outline.
+The IP is one macro, ``hoyvec``, 391.72 x 314.00 um (123,000 um2). Each of
+the five blocks is drawn by its own Magic Tcl script from the kit's device
+generators, and ``layout/hoyvec.tcl`` places them with the twelve
+control-pin MIMs and wires them. Every block and the macro pass their own
+configurations with no DRC error and an LVS match (``runs/signoff.md``).
+The chain is simulated from each block's own extraction, capacitance only,
+with the fingers of each device merged (``make extract``), and the
+top-level routes come in as capacitors read from the macro's extraction
+(section 7.1). The macro's own flat extraction, simulated in its own
+configuration, gives a maximum gain and an RMS phase error within 0.03 dB
+and 0.01 degrees of the chain's at tt, ss and ff. The areas below are
+signoff's figures of each outline.
 
 .. list-table::
    :header-rows: 1
@@ -602,10 +609,15 @@ areas below are signoff's figures of each block's outline.
      - Script
      - Area (um2)
      - Own row, worst of tt, ss and ff
+   * - Macro
+     - ``layout/hoyvec.tcl``
+     - 123,000
+     - maximum gain 19.07 dB (at least 8), RMS phase error
+       1.16 deg (at most 8), on the macro's flat extraction
    * - VM core
      - ``layout/hoyvec_vm.tcl``
      - 15,302
-     - gain 4.69 dB (at least 2.5), I-to-Q coupling 0.068 fF (at most 1)
+     - gain 4.92 dB (at least 2.5), I-to-Q coupling 0.068 fF (at most 1)
    * - LNA
      - ``layout/hoyvec_lna.tcl``
      - 12,452
@@ -613,10 +625,136 @@ areas below are signoff's figures of each block's outline.
    * - Filter
      - ``layout/hoyvec_ppf.tcl``
      - 11,093
-     - I/Q phase error 2.29 deg (target 1.5, missed at ss), I/Q gain error
-       0.003 dB (at most 0.3)
+     - I/Q phase error 2.29 deg (target 1.5, missed at ss), I/Q gain
+       error 0.003 dB (at most 0.3)
+   * - Output stage
+     - ``layout/hoyvec_out.tcl``
+     - 4,249
+     - gain from the summing nodes into the mixer input 6.65 dB (at
+       least 5.88)
+   * - Bias
+     - ``layout/hoyvec_bias.tcl``
+     - 32,199
+     - start-up ratio, 10 ns and 10 us ramps, 0.998 to 1.006 (0.95 to 1.05)
 
-7.1 VM core
+7.1 Macro
+~~~~~~~~~
+
+The LNA sits at the bottom of the macro on the axis of the filter, which
+stands over it, and the VM core stands over the filter with its input
+risers over the filter's outputs. The output stage is turned a quarter
+beside the VM core, with its inputs facing the core's summing buses and
+its axis on theirs, so the two summing routes are mirror images. The bias
+stands at the right on the lower edge, with its outputs facing a channel
+where each reference has its own track. The twelve 2 pF control-pin MIMs
+stand in two columns on either side of the bundle of control risers that
+leaves the VM core's lower left corner. The supplies run in metal 4 and
+metal 5 to every block's own strap or rail.
+
+The RF routes are short and paired. The LNA's outputs cross a 6 um gap to
+the filter's inputs in metal 4 as mirror images. The filter gives its
+outputs in the order IP, QP, QN, IN and the VM core takes them as IP, IN,
+QP, QN about a ground riser, so IN crosses the Q pair in the 8 um gap
+between them and the four routes differ by a few micrometres. The
+extraction gives each RF net of the top level the capacitance below,
+beyond what its blocks' own extractions hold, from ``build/top/hoyvec.spice``
+at the commit of ``runs/signoff.md``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Nets
+     - Top-level capacitance (fF)
+     - Route
+   * - LNA_P, LNA_N
+     - 3.5, 3.7
+     - LNA outputs to filter inputs, mirror images
+   * - IP, IN, QP, QN
+     - 5.5, 5.5, 4.9, 4.1
+     - filter outputs to the VM core's input risers; IP-QP 0.45, IN-QN
+       0.23, IP-QN 0.01 and IN-QP 0.45 fF, a net I-to-Q coupling of 0.22 fF
+       on the differential signals as the VM core's own row counts it
+   * - SUMP, SUMN
+     - 3.0, 2.9
+     - summing buses to the output stage, mirror images
+   * - RFOUT_P, RFOUT_N
+     - 7.0, 5.9
+     - output stage to the upper edge; RFOUT_P's route is 21 um longer
+   * - control pins
+     - 124 to 142 each
+     - 200 um metal 3 lines 0.8 um apart, beside 2 pF each
+
+Every pin is on metal that reaches the lower or upper edge, and the LEF
+written by Magic gives its whole net as the pin's shapes. The positions
+below are from the macro's lower left corner, as in the LEF.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 12 12 50
+
+   * - Pin
+     - Edge
+     - Metal
+     - x (um)
+   * - Q_SGN_B, Q_SGN, I_SGN_B, I_SGN, Q_B3, Q_B2, Q_B1, Q_B0, I_B3,
+       I_B2, I_B1, I_B0
+     - lower
+     - 3
+     - 37.32 to 46.12, one every 0.80 in that order
+   * - VSS
+     - lower
+     - 5
+     - 84.19 (also reached at 1.25 and at 390.22)
+   * - VDD
+     - lower
+     - 4
+     - 95.72
+   * - RFIN_P, RFIN_N
+     - lower
+     - 5
+     - 106.65, 244.79
+   * - RFOUT_P, RFOUT_N
+     - upper
+     - 4
+     - 266.22, 270.22
+
+.. image:: hoyvec_pins.png
+
+.. image:: hoyvec_layout.png
+
+The macro has the views below. Built views come from the committed sources
+with the make target named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 40 34
+
+   * - View
+     - File
+     - Made by
+   * - Schematic
+     - ``circuits/hoyvec.spice``, which includes its five blocks
+     - committed
+   * - GDS
+     - ``build/layout/hoyvec.gds``
+     - ``make layout``
+   * - LEF
+     - ``build/layout/hoyvec.lef``
+     - ``make layout``, Magic's ``lef write``
+   * - Extracted netlist
+     - ``build/extracted_merged/hoyvec.spice``, flat, capacitance only,
+       fingers merged
+     - ``make extract``
+   * - Top level of the benches
+     - ``build/top/hoyvec.spice``, the schematic's top level with the
+       top-level wiring as capacitors
+     - ``make extract``, ``benches/top.tcl``
+   * - Model
+     - ``model/hoyvec.va``, compiled to ``build/model/hoyvec.osdi``
+     - ``make model``
+
+7.2 VM core
 ~~~~~~~~~~~
 
 The VM core (both VGAs with their tail DACs and the summing loads) has the
@@ -629,7 +767,7 @@ differential signals is 0.068 fF.
 
 .. image:: hoyvec_vm_layout.png
 
-7.2 LNA
+7.3 LNA
 ~~~~~~~
 
 Each LNA half is one strip with its nmos under its pmos, and the N half is
@@ -642,7 +780,7 @@ gate sides.
 
 .. image:: hoyvec_lna_layout.png
 
-7.3 Filter
+7.4 Filter
 ~~~~~~~~~~
 
 Each filter stage is one row of resistors with a dummy at both ends and
@@ -656,6 +794,36 @@ and 1.46 degrees at tt, ss and ff, against 0.01, 1.70 and 2.21 degrees on
 the schematic.
 
 .. image:: hoyvec_ppf_layout.png
+
+7.5 Output stage
+~~~~~~~~~~~~~~~~
+
+The output stage is mirror-symmetric, the P side on the left. The loads
+are two 2.85 um legs a side, interdigitated in one row with a dummy at each
+end. The cascodes stand under them, and under those the input pair as
+two-finger units in the order A B B A, three times, with a dummy at each
+end, then the tail in three rows of 40 fingers with its mirror diode beside
+the middle row. The coupling MIMs stand in the lower corners with their
+bottom plates on the gate buses, as the schematic assumes. The merged
+extraction loads OUTP and OUTN with 28.1 and 27.5 fF and the summing nodes
+with 47.1 and 47.0 fF.
+
+.. image:: hoyvec_out_layout.png
+
+7.6 Bias
+~~~~~~~~
+
+The beta multiplier's nmos pair (1 to 4) is one common-centroid row with
+dummies, and the pmos mirror with its outputs is one 4 x 12 array with
+dummies in which every device's centroid is the array's centre. The
+error amplifier's pair is drawn A B B A. The start-up devices stand beside
+the arrays. The VCM_VM replica and the helper diode on IB_VM copy devices
+of the VM core, which is another block, so they are drawn at the copied
+devices' finger size and orientation instead of beside them. The 80 pF of
+nfet gate on VCM_OUT is 60 identical devices in six columns, with a
+substrate tap in every gap between columns.
+
+.. image:: hoyvec_bias_layout.png
 
 8. Not met
 ----------
@@ -674,35 +842,36 @@ stretch row or as a target of the design review.
      - Reason
    * - Noise figure at 2.44 GHz, at crossings of 85 C
      - at most 8 dB
-     - 9.01 dB at ss, 1.71 V, 85 C, res high, and over 8 dB at four of the
+     - 8.93 dB at ss, 1.71 V, 85 C, res high, and over 8 dB at four of the
        nine crossings (``runs/crossings.md``)
      - The later stages lose 2 dB of gain there and the noise temperature
-       is 20% higher, so the VM core and the output stage refer 4.1 of the
-       6.7 of excess noise factor. Meeting 8 dB needs about 12 mW more at
+       is 20% higher, so the VM core and the output stage refer 4.3 of the
+       6.8 of excess noise factor. Meeting 8 dB needs about 12 mW more at
        tt, where 1.6 mW is left (``runs/noise_attempts.md`` section 6).
        Three attempts are recorded in section 5, and the best of them
        reached 8.88 dB at that crossing with the front end still schematic.
        The row is met at tt, ss and ff.
    * - Noise figure at 2.44 GHz at ff, a target
      - 7.5 dB
-     - 7.67 dB (``runs/signoff.md``)
-     - The target was set to leave room for drawing the front end, and the
-       drawing took 0.08 dB at ff. The row's 8 dB is met.
+     - 7.61 dB (``runs/signoff.md``)
+     - The target was set to leave room for drawing the blocks. With every
+       block drawn the figure is 0.06 dB under that with the front end
+       alone drawn, and the row's 8 dB is met.
    * - Supply power at ff and at the crossings, a target
      - 55 mW
-     - 61.2 mW at ff, and 57.9 mW at tt, 1.8 V, 85 C, res low, the one
+     - 61.4 mW at ff, and 57.9 mW at tt, 1.8 V, 85 C, res low, the one
        crossing over the target (``runs/crossings.md``)
      - The VM core and the LNA keep the constant-gm law (section 4.2). Only
        tt is bound, at 43.4 mW against 45 mW.
    * - Operating margin at fs, 1.71 V, 85 C, res low
      - at least 100 mV
-     - 76 mV (``runs/crossings.md``)
-     - The tail of the bias block's error amplifier (76 mV) and the VM
-       pairs (78 mV) are the thinnest there. The row is met at tt, ss and
-       ff, with 137 mV at ss.
+     - 74 mV (``runs/crossings.md``)
+     - The tail of the bias block's error amplifier (74 mV) and the VM
+       pairs (76 mV) are the thinnest there. The row is met at tt, ss and
+       ff, with 136 mV at ss.
    * - S11 across the band (stretch)
      - at most -9 dB
-     - -7.97 dB at tt, -6.70 dB at ss (``runs/signoff.md``), and -6.18 dB
+     - -7.98 dB at tt, -6.70 dB at ss (``runs/signoff.md``), and -6.18 dB
        at ss, 1.71 V, 85 C, res high (``runs/crossings.md``)
      - The LNA's feedback resistor was raised for the noise figure, which
        turns the match capacitive.
@@ -711,8 +880,9 @@ stretch row or as a target of the design review.
      - 2.29 deg at ss (``runs/signoff.md``, configuration hoyvec_ppf)
      - The specification places the poles at the band edges, and the
        kit's RC corners move them out of the band. The chain's RMS phase
-       error is 1.11 deg or less at tt, ss and ff and 1.13 deg at its worst
+       error is 1.16 deg or less at tt, ss and ff and 1.17 deg at its worst
        crossing, against the specification's 8 deg.
 
 The PNG figures of this datasheet are made by ``doc/plots.tcl`` (``make
-plots``) from ``runs/band.csv``, ``runs/sweep.csv`` and the drawn layouts.
+plots``) from ``runs/band.csv``, ``runs/sweep.csv``, the drawn layouts and
+the macro's LEF.

@@ -78,6 +78,22 @@ nodes or held a block alone. Those runs are not recorded.
    ss and ff and 78 mV at that crossing, where the settling time fell to
    9.9 ns (``runs/settling_attempts.md``).
 
+1.9 Rails of the drawn bias left floating
+   In the first drawing of the bias, every row's VDD and VSS tracks were
+   cut off from the rails, and LVS showed unmatched wells and an untied
+   substrate. The via2 arrays onto the rails were drawn 0.18 um tall, under
+   the 0.28 um that Magic needs to cut a via2, so no cut was written. They
+   are now 0.28 um tall.
+
+1.10 Taps too far from the bias devices
+   Magic's latch-up rules (LU.2, LU.3) flagged 289 and 97 places in the
+   first drawing, because taps sat only at each row's right end and under
+   the VSS rail. Every row now has a tap at both ends, and the long rows one
+   in the middle, placed so that each common-centroid pattern still reads
+   the same both ways. A substrate tap runs up every gap between the
+   columns of the VCM_OUT decoupling devices, which widened those gaps from
+   0.45 to 1.1 um.
+
 2. LNA
 ------
 
@@ -268,6 +284,26 @@ nodes or held a block alone. Those runs are not recorded.
    divider, sets the recovery. The noise figure did not move by more than
    0.01 dB at any corner or crossing.
 
+5.7 P side drawn on the right
+   The output stage's script draws one half and mirrors it. The first
+   version drew the P half in the mirrored frame while its coordinates were
+   already negative, so XCASP, XCCP and XRBP landed on the right, and LVS
+   found each bias resistor's head off its gate bus. The P half is now drawn
+   in the plain frame.
+
+5.8 Ground strap of the drawn stage left floating
+   The via stacks from the stage's bottom tap to its VSS strap were
+   0.26 um tall, under Magic's smallest via2 (0.28 um) and via3 (0.32 um),
+   so no cut was written, and the tail's sources and the tap never reached
+   the strap. The stacks are now 0.4 um, and every via is painted after the
+   buses it lands on, because Magic replaces a contact that a later paint
+   covers.
+
+5.9 Metal-1 spacing at the tail's reference
+   The IB_OUT via1 pad sat between two gate bars of the same net with
+   0.12 um gaps, which both DRC decks refuse, since spacing rules ignore
+   nets. The via now lands on the first row's gate bar itself.
+
 6. Chain
 --------
 
@@ -339,6 +375,11 @@ nodes or held a block alone. Those runs are not recorded.
    fails unless T at its lowest frequency (10 MHz) has a positive real
    part. The real loops read about 16.5 at -14 degrees there.
 
+7.7 Sweep record stamped after its own output
+   The sweep wrote its CSV file before it read the commit for its record,
+   so a sweep run on a clean tree called itself a run with uncommitted
+   changes. The commit is now read before the CSV file is written.
+
 8. VM core layout
 -----------------
 
@@ -406,8 +447,10 @@ nodes or held a block alone. Those runs are not recorded.
    65.00 uA) and -2.7% (500.16 against 514.28 uA). The kit scales its
    corner threshold shift with the instance's w, so a device written with
    nf is shifted as one wide device, 4.0 mV less than its fingers. The
-   undrawn blocks therefore see slightly milder process corners than they
-   will once drawn. This is left until they are drawn.
+   undrawn blocks therefore saw slightly milder process corners than they
+   would once drawn. Every block is now drawn and simulated from its
+   merged extraction, which writes m fingers of one width, so the
+   difference is gone.
 
 8.9 Net coupling from I to Q
    The order of 8.4 left IP beside QP and IN beside QP for most of the
@@ -471,3 +514,31 @@ nodes or held a block alone. Those runs are not recorded.
 9.6 No analog functions in OpenVAF
    OpenVAF rejects ``analog function`` blocks, so the compression and the
    logic levels of the control pins are written as macros.
+
+10. Macro
+---------
+
+10.1 Reference landed on ground
+   The first top-level route of IB_LNA took its via stack down onto the
+   LNA's metal 1 at a point chosen from the bounding box of the shapes near
+   the block's IB_LNA label. The point lay on a VSS shape, and LVS found
+   the bias's IB_LNA output device on the VSS port. The stack now lands on
+   the reference bar itself, checked shape by shape, and LVS matches.
+
+10.2 Reference route too near the LNA's input MIM
+   IB_LNA then left the LNA in metal 3 down the 1.5 um gap between its
+   input MIM and its filter MIM. Both DRC decks refuse metal 3 within
+   1.2 um (KLayout, capm.2b_a) and 1.34 um (Magic, capm.11) of a MIM's
+   bottom plate. The route runs in metal 2 there.
+
+10.3 Port list doubled by the extraction script
+   Magic writes a long ``.subckt`` card over continuation lines. The
+   merged-finger extraction replaced the first line with the schematic's
+   port order and kept the rest, so the macro's netlist listed seven ports
+   twice. The continuation lines of Magic's card are now dropped.
+
+10.4 Top-level vias with no cut
+   Magic cuts a via only where the painted via is at least the cut plus its
+   border (0.32 um for via3, 1.18 um for via4). The first top-level vias
+   were painted at the cut's size, and Magic wrote them with no cut and a
+   warning. They are painted at the full size.

@@ -454,7 +454,10 @@ were the two points of section 7 that bear on the drawing (P9-3, P9-4) and
 R8-7. Results are from the sign-off run recorded in ``runs/signoff.md``
 (commit eef9f5f), with the LNA, the filter and the VM core extracted and
 the output stage and the bias from their schematics, and from
-``runs/crossings.md`` on the same circuits.
+``runs/crossings.md`` on the same circuits. P9-3 and P9-4 were closed
+when the output stage, the bias and the macro were drawn, and their
+results are from ``runs/signoff.md`` at commit 4d39e4f and
+``runs/crossings.md`` at commit ed03fd0, with every block drawn.
 
 .. list-table::
    :header-rows: 1
@@ -523,15 +526,25 @@ the output stage and the bias from their schematics, and from
      - high
      - The filter's own bench takes VCM_VM from the bias block fed from
        the supply. The drawn blocks' schematics hold no wire-load
-       estimate.
-     - Configurations hoyvec_ppf and hoyvec_lna: LVS match.
+       estimate. Once the output stage and the bias were drawn, the
+       macro's schematic includes its five blocks and holds the twelve
+       control-pin MIMs and no ideal element. The benches take the top
+       level from ``build/top/hoyvec.spice``, which ``make extract`` writes
+       from the schematic's top level with the top-level wiring read from
+       the macro's flat extraction (``benches/top.tcl``).
+     - Configurations hoyvec_ppf, hoyvec_lna, hoyvec_out, hoyvec_bias and
+       hoyvec_top (the macro): LVS match. The macro's own flat extraction
+       gives a maximum gain and an RMS phase error within 0.03 dB and
+       0.01 deg of the chain's at tt, ss and ff (``runs/signoff.md``,
+       commit 4d39e4f).
    * - P9-4
      - Signoff's own per-finger extraction of every drawn block would slow
        the transients several fold.
      - high
-     - ``make extract`` merges fingers for every drawn block, and each has
-       its ``extracted`` key in ``signoff/hoyvec.toml``. Each block's own
-       configuration still checks signoff's extraction.
+     - ``make extract`` merges fingers for every drawn block, now all
+       five, and for the macro, and each block has its ``extracted`` key in
+       ``signoff/hoyvec.toml``. Each block's own configuration still checks
+       signoff's extraction.
      - Section 2: ``.ci/run`` in 15 min 47 s of wall time and 52.6
        CPU-minutes on eight cores.
 

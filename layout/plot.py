@@ -16,6 +16,7 @@ LAYERS = [
     (69, 20, 0xd0a020),   # metal 2
     (70, 20, 0x20a0a0),   # metal 3
     (71, 20, 0xa04080),   # metal 4
+    (72, 20, 0x909090),   # metal 5
 ]
 
 gds, png = sys.argv[1], sys.argv[2]
