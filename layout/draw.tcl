@@ -81,6 +81,15 @@ proc square {layer x y width height} {
                 [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
 }
 
+# Via array over a rectangle, with the metal below and above grown by their
+# own margins; Magic cuts the via rectangle into its own array of cuts.
+proc via_area {cut x1 y1 x2 y2 {below 0.05} {above 0.05}} {
+    lassign [dict get {via1 {m1 m2} via2 {m2 m3} via3 {m3 m4}} $cut] lower upper
+    rect $lower [expr {$x1 - $below}] [expr {$y1 - $below}] [expr {$x2 + $below}] [expr {$y2 + $below}]
+    rect $upper [expr {$x1 - $above}] [expr {$y1 - $above}] [expr {$x2 + $above}] [expr {$y2 + $above}]
+    rect $cut $x1 $y1 $x2 $y2
+}
+
 # m1 to m2 via; "v" for a vertical m1 stripe, "h" for a horizontal m1 bar
 proc via1 {x y {direction v}} {
     if {$direction eq "v"} {

@@ -129,19 +129,6 @@ proc via3 {x y} {
     square via3 $x $y 0.32 0.32
 }
 
-# via arrays on a rectangle, with the metal above and below
-proc via2_area {x1 y1 x2 y2} {
-    rect m2 [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
-    rect m3 [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
-    rect via2 $x1 $y1 $x2 $y2
-}
-
-proc via3_area {x1 y1 x2 y2} {
-    rect m3 [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
-    rect m4 [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
-    rect via3 $x1 $y1 $x2 $y2
-}
-
 # m2 track at y from x1 to x2
 proc track {y x1 x2} {
     set half [expr {$::track_width / 2.0}]
@@ -161,7 +148,7 @@ proc lead {net x y} {
     if {$net in {VDD VSS}} {
         set end [dict get $::rail_track $net]
         track $y $x $end
-        via2_area [expr {$end - 0.9}] [expr {$y - 0.14}] [expr {$end + 0.9}] [expr {$y + 0.14}]
+        via_area via2 [expr {$end - 0.9}] [expr {$y - 0.14}] [expr {$end + 0.9}] [expr {$y + 0.14}]
     } elseif {[dict exists $::spine_x $net]} {
         track $y $x [dict get $::spine_x $net]
         land $net $y
@@ -334,7 +321,7 @@ for {set row 0} {$row < $decap_rows} {incr row} {
     }
     set x_end [expr {$decap_x0 + $decap_columns * ($decap_span + $decap_gap)}]
     rect m2 [expr {$decap_x0}] [expr {$y - 0.2}] [lindex $vss_rail 1] [expr {$y + 0.2}]
-    via2_area [expr {[dict get $rail_track VSS] - 0.9}] [expr {$y - 0.14}] [expr {[dict get $rail_track VSS] + 0.9}] [expr {$y + 0.14}]
+    via_area via2 [expr {[dict get $rail_track VSS] - 0.9}] [expr {$y - 0.14}] [expr {[dict get $rail_track VSS] + 0.9}] [expr {$y + 0.14}]
     foreach side {-1 1} {
         set yg [expr {$y + $side * $gate_bar}]
         rect m1 [expr {$collector - 0.3}] [expr {$yg - 0.115}] [expr {$x_end - $decap_gap - 0.2}] [expr {$yg + 0.115}]
@@ -474,7 +461,7 @@ via3 [dict get $spine_x VCM_VM] $vcm_cap_y
 lappend landings [list VCM_VM $vcm_cap_y]
 set tab_y [expr {$mim_y0 + 1.0}]
 rect m3 [expr {$plate_left - 1.6}] [expr {$tab_y - 0.6}] $plate_left [expr {$tab_y + 0.6}]
-via2_area [expr {$plate_left - 1.4}] [expr {$tab_y - 0.4}] [expr {$plate_left - 0.3}] [expr {$tab_y + 0.4}]
+via_area via2 [expr {$plate_left - 1.4}] [expr {$tab_y - 0.4}] [expr {$plate_left - 0.3}] [expr {$tab_y + 0.4}]
 lead VSS [expr {$plate_left - 0.9}] $tab_y
 
 # XCA, four units on one m3 plate (VDD) that runs into the VDD rail. The

@@ -123,26 +123,6 @@ proc world {x y} {
     return [list [expr {$x0 + $sx * $x}] [expr {$y0 + $sy * $y}]]
 }
 
-# Via arrays over a rectangle, with the metal above and below; Magic cuts
-# each via rectangle into its own array of cuts.
-proc via1_area {x1 y1 x2 y2} {
-    rect m1 [expr {$x1 - 0.03}] [expr {$y1 - 0.03}] [expr {$x2 + 0.03}] [expr {$y2 + 0.03}]
-    rect m2 [expr {$x1 - 0.03}] [expr {$y1 - 0.03}] [expr {$x2 + 0.03}] [expr {$y2 + 0.03}]
-    rect via1 $x1 $y1 $x2 $y2
-}
-
-proc via2_area {x1 y1 x2 y2} {
-    rect m2 [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
-    rect m3 [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
-    rect via2 $x1 $y1 $x2 $y2
-}
-
-proc via3_area {x1 y1 x2 y2} {
-    rect m3 [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
-    rect m4 [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
-    rect via3 $x1 $y1 $x2 $y2
-}
-
 # stack from m1 (or li, with mcon) up to a metal, on a square of a side
 proc stack {x y side top} {
     set half [expr {$side / 2.0}]
@@ -150,12 +130,12 @@ proc stack {x y side top} {
     set y1 [expr {$y - $half}]
     set x2 [expr {$x + $half}]
     set y2 [expr {$y + $half}]
-    via1_area $x1 $y1 $x2 $y2
+    via_area via1 $x1 $y1 $x2 $y2 0.03 0.03
     if {$top >= 3} {
-        via2_area $x1 $y1 $x2 $y2
+        via_area via2 $x1 $y1 $x2 $y2
     }
     if {$top >= 4} {
-        via3_area $x1 $y1 $x2 $y2
+        via_area via3 $x1 $y1 $x2 $y2
     }
 }
 
@@ -237,7 +217,7 @@ proc amplifier {instance type x y side track reach} {
         set xs [expr {$x + ($k - $nf / 2.0) * $pitch}]
         via1 $xs $ygate h
         rect m2 [expr {$xs - 0.2}] [expr {min($ygate, $track) - 0.2}] [expr {$xs + 0.2}] [expr {max($ygate, $track) + 0.2}]
-        via2_area [expr {$xs - 0.14}] [expr {$track - 0.14}] [expr {$xs + 0.14}] [expr {$track + 0.14}]
+        via_area via2 [expr {$xs - 0.14}] [expr {$track - 0.14}] [expr {$xs + 0.14}] [expr {$track + 0.14}]
     }
 }
 
@@ -345,7 +325,7 @@ foreach {sx names} $halves {
 
     # gate and pmos gate tracks up to m4 at the landing column
     foreach y [list $gp_y $hp_y] {
-        via3_area [expr {-$landing_u - 0.3}] [expr {$y - 0.25}] [expr {-$landing_u + 0.3}] [expr {$y + 0.25}]
+        via_area via3 [expr {-$landing_u - 0.3}] [expr {$y - 0.25}] [expr {-$landing_u + 0.3}] [expr {$y + 0.25}]
     }
 
     # Level-shift MIM, top plate HP, bottom plate GP through its strip on
@@ -454,7 +434,7 @@ rect nwell [expr {$diode_x - 1.6}] [expr {$well_tap - 0.5}] [expr {$diode_x + 2.
 # mirror sources up to the VSS rail in m1
 set mirror_tap [expr {$bias_row - $mirror_w / 2.0 - 1.3}]
 rect m1 [expr {$vss_riser - 0.4}] [expr {$mirror_tap - 0.2}] [expr {$vss_riser + 0.4}] $vss_rail_y
-via1_area [expr {$vss_riser - 0.3}] [expr {$bias_row - $strap - 0.13}] [expr {$vss_riser + 0.3}] [expr {$bias_row - $strap + 0.13}]
+via_area via1 [expr {$vss_riser - 0.3}] [expr {$bias_row - $strap - 0.13}] [expr {$vss_riser + 0.3}] [expr {$bias_row - $strap + 0.13}] 0.03 0.03
 
 # The strips' tap is over 15 um away, so the mirror gets its own, for
 # latch-up.
@@ -466,10 +446,10 @@ set filter_head [expr {$filter_l / 2.0 + 1.0}]
 place xrpg sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $filter_w]] 0 $filter_y 1 0 \
     w $filter_w l $filter_l guard 0
 stack $pd_drop $filter_y 0.6 3
-via2_area [expr {$pd_drop - 0.14}] [expr {$bias_row + $strap - 0.14}] [expr {$pd_drop + 0.14}] [expr {$bias_row + $strap + 0.14}]
+via_area via2 [expr {$pd_drop - 0.14}] [expr {$bias_row + $strap - 0.14}] [expr {$pd_drop + 0.14}] [expr {$bias_row + $strap + 0.14}]
 rect m3 [expr {$pd_drop - 0.3}] $filter_y [expr {$pd_drop + 0.3}] [expr {$bias_row + $strap}]
 stack $filter_head $filter_y 0.6 4
-via2_area [expr {$filter_head - 0.14}] [expr {$pg_bus - 0.14}] [expr {$filter_head + 0.14}] [expr {$pg_bus + 0.14}]
+via_area via2 [expr {$filter_head - 0.14}] [expr {$pg_bus - 0.14}] [expr {$filter_head + 0.14}] [expr {$pg_bus + 0.14}]
 rect m3 [expr {$filter_head - 0.3}] $filter_y [expr {$filter_head + 0.3}] $pg_bus
 
 # Filter MIM, top plate PG and bottom plate VDD through its strip, turned
@@ -485,11 +465,11 @@ rect m4 -$strip_out [expr {$jog - 0.5}] 1.0 [expr {$jog + 0.5}]
 # VDD strap down the axis, from the top rail past the strips to the bias
 rect m4 -1.0 [expr {$jog - 0.5}] 1.0 [expr {$vdd_rail_y + $rail_half}]
 set y [expr {$bias_row - $strap}]
-via2_area [expr {$vdd_landing - 0.3}] [expr {$y - 0.3}] [expr {$vdd_landing + 0.3}] [expr {$y + 0.3}]
-via3_area [expr {$vdd_landing - 0.3}] [expr {$y - 0.3}] [expr {$vdd_landing + 0.3}] [expr {$y + 0.3}]
+via_area via2 [expr {$vdd_landing - 0.3}] [expr {$y - 0.3}] [expr {$vdd_landing + 0.3}] [expr {$y + 0.3}]
+via_area via3 [expr {$vdd_landing - 0.3}] [expr {$y - 0.3}] [expr {$vdd_landing + 0.3}] [expr {$y + 0.3}]
 set y $vdd_rail_y
-via2_area -0.8 [expr {$y - 0.3}] 0.8 [expr {$y + 0.3}]
-via3_area -0.8 [expr {$y - 0.3}] 0.8 [expr {$y + 0.3}]
+via_area via2 -0.8 [expr {$y - 0.3}] 0.8 [expr {$y + 0.3}]
+via_area via3 -0.8 [expr {$y - 0.3}] 0.8 [expr {$y + 0.3}]
 
 # ---------------------------------------------------------------------------
 # Ports and probed nets

@@ -121,32 +121,14 @@ proc world {x y} {
     return [list [expr {$::frame * $x}] $y]
 }
 
-proc via1_area {x1 y1 x2 y2} {
-    rect m1 [expr {$x1 - 0.06}] [expr {$y1 - 0.06}] [expr {$x2 + 0.06}] [expr {$y2 + 0.06}]
-    rect m2 [expr {$x1 - 0.06}] [expr {$y1 - 0.06}] [expr {$x2 + 0.06}] [expr {$y2 + 0.06}]
-    rect via1 $x1 $y1 $x2 $y2
-}
-
-proc via2_area {x1 y1 x2 y2} {
-    rect m2 [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
-    rect m3 [expr {$x1 - 0.07}] [expr {$y1 - 0.07}] [expr {$x2 + 0.07}] [expr {$y2 + 0.07}]
-    rect via2 $x1 $y1 $x2 $y2
-}
-
-proc via3_area {x1 y1 x2 y2} {
-    rect m3 [expr {$x1 - 0.07}] [expr {$y1 - 0.07}] [expr {$x2 + 0.07}] [expr {$y2 + 0.07}]
-    rect m4 [expr {$x1 - 0.07}] [expr {$y1 - 0.07}] [expr {$x2 + 0.07}] [expr {$y2 + 0.07}]
-    rect via3 $x1 $y1 $x2 $y2
-}
-
 # vias from m1 up to a metal over a rectangle
 proc stack {x1 y1 x2 y2 top} {
-    via1_area $x1 $y1 $x2 $y2
+    via_area via1 $x1 $y1 $x2 $y2 0.06 0.06
     if {$top >= 3} {
-        via2_area $x1 $y1 $x2 $y2
+        via_area via2 $x1 $y1 $x2 $y2 0.05 0.07
     }
     if {$top >= 4} {
-        via3_area $x1 $y1 $x2 $y2
+        via_area via3 $x1 $y1 $x2 $y2 0.07 0.07
     }
 }
 
@@ -157,7 +139,7 @@ proc stack_at {x y side top} {
 
 # m2 to m3 via on a vertical m2 line
 proc via2_at {x y} {
-    via2_area [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    via_area via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}] 0.05 0.07
 }
 
 proc vline {layer x y1 y2 width} {
@@ -307,7 +289,7 @@ hline m1 $diode_row $join_x $diode_drain 0.3
 hline m1 $diode_row $diode_source $tap_x 0.3
 
 # bias current out to the lane on the right
-via1_area [expr {$join_x - 0.13}] [expr {$ib_y - 0.13}] [expr {$join_x + 0.13}] [expr {$ib_y + 0.13}]
+via_area via1 [expr {$join_x - 0.13}] [expr {$ib_y - 0.13}] [expr {$join_x + 0.13}] [expr {$ib_y + 0.13}] 0.06 0.06
 hline m2 $ib_y $join_x [expr {$ib_lane + 0.2}] 0.4
 vline m2 $ib_lane [expr {$ib_y - 0.2}] $ib_port 0.4
 via2_at $ib_lane $ib_port
@@ -427,10 +409,10 @@ foreach net $load_order index [lsearch -all $load_order *] {
         rect m1 [expr {$x - $head_half}] $head_low [expr {$x + $head_half}] $head_high
         continue
     }
-    via1_area [expr {$x - $head_half}] [expr {$head_low - 0.7}] [expr {$x + $head_half}] [expr {$head_low + 0.7}]
+    via_area via1 [expr {$x - $head_half}] [expr {$head_low - 0.7}] [expr {$x + $head_half}] [expr {$head_low + 0.7}] 0.06 0.06
     set bus [dict get $out_bus $net]
     rect m2 [expr {$x - 0.4}] [expr {$bus - 0.3}] [expr {$x + 0.4}] $head_low
-    via2_area [expr {$x - 0.3}] [expr {$bus - 0.15}] [expr {$x + 0.3}] [expr {$bus + 0.15}]
+    via_area via2 [expr {$x - 0.3}] [expr {$bus - 0.15}] [expr {$x + 0.3}] [expr {$bus + 0.15}] 0.05 0.07
     dict lappend spans $net $x
 }
 
