@@ -114,41 +114,46 @@ The findings and their status are listed in the table below.
 
 Each bench's ngspice analysis time was read from its run log (``Total
 analysis time``) in the signoff run of ``.ci/run`` on a clean clone of
-commit 3d96623, with the LNA, the filter and the VM core simulated from
-their merged-finger extractions and eight runs sharing eight cores. The times are listed against the plan's budgets below.
-The model bench's time is the sum of its four ngspice runs (front end, back
-end, chain and model), and the model alone takes under a second. The
-compression, chain and settling runs are over their budgets, because the
-extracted core adds about 2,000 wiring capacitors to its 280 devices. On
-the per-finger netlist that signoff extracts by itself (1,471 devices) they
-ran four to ten times longer, and the settling run did not finish in
-signoff's 30 minutes, so the project simulates its own extraction with the
-fingers of each device merged (``layout/extract.tcl``). The start-up bench
-now starts two whole chains, and the stability bench also breaks the bias
-block's current loop, so both are over their budgets too.
+commit 756b34b, with every block simulated from its merged-finger
+extraction and eight runs sharing eight cores. The times are listed
+against the plan's budgets below. A run's time is the sum over its ngspice
+runs, so the model bench's is that of its front-end, back-end, chain and
+model runs, and the model alone takes under a second. The compression,
+chain and settling runs are over their budgets, because the extracted VM
+core adds about 2,000 wiring capacitors to its 280 devices. On the
+per-finger netlist that signoff extracts by itself they ran four to ten
+times longer, and the settling run did not finish in signoff's 30 minutes,
+so the project simulates its own extraction with the fingers of each
+device merged (``layout/extract.tcl``). The start-up bench starts two whole
+chains, and the stability bench also breaks the bias block's current loop,
+so both are over their budgets too. The three benches of the output
+stage, the bias and the macro have no budget in the plan.
 
-=============  ========  =============  =============
-Bench          Runs      Seconds a run  Budget (s)
-=============  ========  =============  =============
-ac             3 + 30    12 to 23       15
-noise          3         1.6 to 2.2     10
-compression    3         116 to 126     60
-power          1         10.3           10
-iip3           1         101            120
-chain          3         134 to 144     90
-settling       1         418            180
-stability      3         14 to 18       10
-startup        6         15 to 26       10
-model          3         64 to 85       90
-margin         3         1.3 to 2.2     none
-=============  ========  =============  =============
+==========================  ========  =============  =============
+Bench                       Runs      Seconds a run  Budget (s)
+==========================  ========  =============  =============
+ac                          3 + 30    11 to 19       15
+noise                       3         1.3 to 2.2     10
+compression                 3         138 to 140     60
+power                       1         10.3           10
+iip3                        1         108            120
+chain                       3         150 to 158     90
+settling                    1         431            180
+stability                   3         15 to 19       10
+startup                     6         14 to 30       10
+model                       3         64 to 76       90
+margin                      3         1.3 to 1.5     none
+out_gain (output stage)     3         0.1 to 0.2     none
+bias_startup (bias)         6         5.9 to 14.7    none
+ac (macro, flat)            3         2.8 to 18.5    none
+==========================  ========  =============  =============
 
 That ``.ci/run``, with the copy of the shared documents beside the clone,
-took 15 min 47 s of wall time and 52.6 CPU-minutes (3,101 s user and 54 s
-system) on eight cores, with nothing else running. It signs off four
-configurations: the chain and the three drawn blocks. ``make crossings``
-took 2,637 s of wall time on at most four cores (``runs/crossings.md``),
-while a sign-off run shared the machine.
+took 18 min 27 s of wall time and 58.1 CPU-minutes (3,413 s user and 70 s
+system) on eight cores, with nothing else running. It signs off seven
+configurations: the chain, the five drawn blocks and the macro. ``make
+crossings`` took 2,898 s of wall time on at most four cores
+(``runs/crossings.md``), while a sign-off run shared the machine.
 
 3. Second review
 ----------------
@@ -545,6 +550,6 @@ results are from ``runs/signoff.md`` at commit 4d39e4f and
        five, and for the macro, and each block has its ``extracted`` key in
        ``signoff/hoyvec.toml``. Each block's own configuration still checks
        signoff's extraction.
-     - Section 2: ``.ci/run`` in 15 min 47 s of wall time and 52.6
-       CPU-minutes on eight cores.
+     - Section 2: ``.ci/run`` in 18 min 27 s of wall time and 58.1
+       CPU-minutes on eight cores, with every block and the macro drawn.
 
