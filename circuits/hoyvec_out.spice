@@ -43,8 +43,7 @@ XCASP    OUTP   VDD      CASP  VSS  sky130_fd_pr__nfet_01v8  w=112  l=0.15  nf=1
 * Loads
 * ---------------------------------------------------------------------------
 * Each load is two 2.85 um legs in parallel, so that the P and N legs
-* interleave. Series halves would double the head resistance, and two legs
-* of the kit's 2.85 um width are within 0.3% of one 5.73 um leg.
+* interleave. Halves in series would carry two contact heads each.
 XRLP1    VDD    OUTP     VSS  sky130_fd_pr__res_high_po  w=2.85  l=2.4
 XRLP2    VDD    OUTP     VSS  sky130_fd_pr__res_high_po  w=2.85  l=2.4
 XRLN1    VDD    OUTN     VSS  sky130_fd_pr__res_high_po  w=2.85  l=2.4
