@@ -302,6 +302,7 @@ set vdd_x -80.0
 set vss_turn 144.5
 set vdd_turn 142.5
 set ib_vm_turn 140.6
+set ib_vm_x    -62.0
 
 foreach side {I Q} {
     set x [dict get $vss_lines $side]
@@ -329,32 +330,29 @@ lassign $lna_vdd x y
 stack $x $y 4 5
 wire m5 2.0 $x $y $x $vdd_low
 stack $x $vdd_low 4 5
-wire m4 2.0 $vdd_x $vdd_low $x $vdd_low
 
 # filter, at its ground riser
 stack -51.29 [expr {$ppf_y + 75.18}] 3 5
 wire m5 2.0 -51.29 [expr {$ppf_y + 75.18}] $vss_x [expr {$ppf_y + 75.18}]
 
-# ground across the gap over the LNA
-wire m5 2.0 $vss_x $gap_y [lindex $lna_vss 0] $gap_y
-
-# output stage and bias, VDD from an m4 spine up the channel between them
-# and an m5 strap across to the bias's rail, VSS in m5 along the stage's
-# axis, where it loads both halves alike, across to the bias's ground strip
+# Output stage and bias. VDD rises in m4 up the channel between them and
+# crosses in m5 to the bias's rail. VSS runs in m5 along the stage's axis,
+# where it loads both halves alike, to the bias's ground strip. The VDD run
+# under the LNA and the ground strap over it span the macro from the left.
 set channel_vdd [expr {$out_right - 1.5}]
 set bias_vss_x  [expr {$bias_x + 117.5}]
 set bias_vdd_x  [expr {$bias_x + 113.0}]
 set out_axis    [expr {$out_y + 44.26}]
 set vdd_cross   [expr {$out_y + 21.0}]
 wire m4 3.0 $channel_vdd $vdd_low $channel_vdd [expr {$out_y + 0.5}]
-wire m4 2.0 [lindex $lna_vdd 0] $vdd_low $channel_vdd $vdd_low
+wire m4 2.0 $vdd_x $vdd_low $channel_vdd $vdd_low
 stack $channel_vdd $vdd_cross 4 5
 wire m5 2.0 $channel_vdd $vdd_cross $bias_vdd_x $vdd_cross
 stack $bias_vdd_x $vdd_cross 3 5
 stack [expr {$out_x + 1.5}] $out_axis 4 5
 wire m5 2.0 [expr {$out_x + 1.5}] $out_axis $bias_vss_x $out_axis
 stack $bias_vss_x $out_axis 3 5
-wire m5 2.0 [lindex $lna_vss 0] $gap_y $bias_vss_x $gap_y
+wire m5 2.0 $vss_x $gap_y $bias_vss_x $gap_y
 stack $bias_vss_x $gap_y 3 5
 
 # The core's loads also take VDD from their own rail, through a stack at
@@ -375,8 +373,8 @@ stack $channel_vdd [expr {$out_y + 87.0}] 4 5
 
 # IB_VM leaves the bundle under the core and crosses the gap in m2
 wire m3 0.34 [riser_x IB_VM] [riser_y IB_VM] [riser_x IB_VM] $ib_vm_turn
-wire m3 0.4 [riser_x IB_VM] $ib_vm_turn -62.0 $ib_vm_turn
-stack -62.0 $ib_vm_turn 2 3
+wire m3 0.4 [riser_x IB_VM] $ib_vm_turn $ib_vm_x $ib_vm_turn
+stack $ib_vm_x $ib_vm_turn 2 3
 
 # VCM_VM leaves the filter's centre strap downwards into the gap
 set vcm_vm_y 33.8
@@ -394,7 +392,6 @@ stack $x $y 1 2
 wire m2 0.4 $x $y $ib_lna_x $y
 wire m2 0.4 $ib_lna_x $y $ib_lna_x $ib_lna_y
 stack $ib_lna_x $ib_lna_y 2 4
-set x $ib_lna_x
 
 # The bias's outputs each take their own track in the channel. Every via
 # stays outside the bias, whose own vias sit under its port pads.
@@ -407,7 +404,7 @@ set land_x [expr {$bias_x - 0.4}]
 
 # IB_LNA in m4, up the channel
 set track 90.5
-wire m4 0.6 $x $ib_lna_y $track $ib_lna_y
+wire m4 0.6 $ib_lna_x $ib_lna_y $track $ib_lna_y
 wire m4 0.6 $track $ib_lna_y $track [bias_port IB_LNA]
 wire m4 0.6 $track [bias_port IB_LNA] $land_x [bias_port IB_LNA]
 stack $land_x [bias_port IB_LNA] 3 4
@@ -423,7 +420,7 @@ wire m3 0.6 $land_x [bias_port VCM_VM] $pad_x [bias_port VCM_VM]
 
 # IB_VM in m2 across the gap, then m3 down the channel
 set track 94.0
-wire m2 0.4 -62.0 $ib_vm_turn $track $ib_vm_turn
+wire m2 0.4 $ib_vm_x $ib_vm_turn $track $ib_vm_turn
 stack $track $ib_vm_turn 2 3
 wire m3 0.4 $track $ib_vm_turn $track [bias_port IB_VM]
 wire m3 0.6 $track [bias_port IB_VM] $pad_x [bias_port IB_VM]
@@ -438,11 +435,10 @@ wire m3 0.4 $track [bias_port IB_OUT] $track $ib_out_top
 wire m3 0.4 $track $ib_out_top 65.0 $ib_out_top
 wire m3 0.6 65.0 $ib_out_top 65.0 [expr {$out_port_y - 0.3}]
 
-set track $land_x
 stack $land_x [bias_port VCM_OUT] 1 3
 wire m3 0.6 $land_x [bias_port VCM_OUT] $pad_x [bias_port VCM_OUT]
-wire m1 0.4 $track [bias_port VCM_OUT] $track $vcm_out_top
-wire m1 0.4 $track $vcm_out_top 67.0 $vcm_out_top
+wire m1 0.4 $land_x [bias_port VCM_OUT] $land_x $vcm_out_top
+wire m1 0.4 $land_x $vcm_out_top 67.0 $vcm_out_top
 stack 67.0 $vcm_out_top 1 4
 wire m4 0.6 67.0 $vcm_out_top 67.0 [expr {$out_port_y - 0.3}]
 
