@@ -61,6 +61,15 @@ proc pair {a b} {
     return [lsort [list $a $b]]
 }
 
+# adds a value to the entry of a key in a dict held by a variable
+proc accumulate {name key value} {
+    upvar 1 $name sums
+    if {![dict exists $sums $key]} {
+        dict set sums $key 0.0
+    }
+    dict set sums $key [expr {[dict get $sums $key] + $value}]
+}
+
 # ---------------------------------------------------------------------------
 # Schematic top level
 # ---------------------------------------------------------------------------
@@ -131,12 +140,11 @@ foreach {nodes value} $macro_capacitors {
     set b_top [dict exists $top_nets $b]
     if {$a_top && $b_top} {
         if {$a ne $b} {
-            dict incr between [pair $a $b] 0
-            dict set between [pair $a $b] [expr {[dict get $between [pair $a $b]] + $value}]
+            accumulate between [pair $a $b] $value
         }
     } elseif {$a_top || $b_top} {
         set net [expr {$a_top ? $a : $b}]
-        dict set into $net [expr {([dict exists $into $net] ? [dict get $into $net] : 0) + $value}]
+        accumulate into $net $value
     }
 }
 
@@ -149,18 +157,18 @@ foreach {instance map capacitors} $instances {
         if {$a_port && $b_port} {
             set key [pair [dict get $map $a] [dict get $map $b]]
             if {[lindex $key 0] eq [lindex $key 1]} continue
-            dict set between $key [expr {([dict exists $between $key] ? [dict get $between $key] : 0) - $value}]
+            accumulate between $key [expr {-$value}]
         } elseif {$a_port || $b_port} {
             set net [dict get $map [expr {$a_port ? $a : $b}]]
-            dict set into $net [expr {([dict exists $into $net] ? [dict get $into $net] : 0) - $value}]
+            accumulate into $net [expr {-$value}]
         }
     }
 }
 
 dict for {net value} $into {
-    set key [pair $net VSS]
-    if {$net eq "VSS"} continue
-    dict set between $key [expr {([dict exists $between $key] ? [dict get $between $key] : 0) + $value}]
+    if {$net ne "VSS"} {
+        accumulate between [pair $net VSS] $value
+    }
 }
 
 # ---------------------------------------------------------------------------
@@ -175,7 +183,7 @@ foreach key [lsort [dict keys $between]] {
     if {abs($value) < 0.001} continue
     lappend cards [format "CT%-4d %-8s %-8s %.4ff" [incr index] {*}$key $value]
     foreach net $key {
-        dict set total $net [expr {([dict exists $total $net] ? [dict get $total $net] : 0) + $value}]
+        accumulate total $net $value
     }
 }
 
