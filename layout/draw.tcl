@@ -52,6 +52,16 @@ proc mos_size {name {devices ""}} {
     return [list [expr {double([dict get $params w]) / $nf}] [dict get $params l] $nf]
 }
 
+# Devices that are drawn alike must be sized alike, so a script stops where
+# the schematic gives the two of a pair different sizes.
+proc same_sizes {pairs} {
+    foreach {first second} $pairs {
+        if {[dict get $::devices $first] ne [dict get $::devices $second]} {
+            error "X$first and X$second differ in the schematic, and they are drawn alike"
+        }
+    }
+}
+
 # width and length of a schematic resistor or MIM
 proc plain_size {name} {
     set params [dict get $::devices $name]

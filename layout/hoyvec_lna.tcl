@@ -11,13 +11,7 @@ open_block hoyvec_lna
 
 set devices [read_devices [file join $root circuits hoyvec_lna.spice]]
 
-# The two halves of each pair must be drawn alike, so the script stops
-# where the schematic gives them different sizes.
-foreach {first second} {MNP MNN MPP MPN RFP RFN CIP CIN CHP CHN RHP RHN} {
-    if {[dict get $devices $first] ne [dict get $devices $second]} {
-        error "X$first and X$second differ in the schematic"
-    }
-}
+same_sizes {MNP MNN MPP MPN RFP RFN CIP CIN CHP CHN RHP RHN}
 
 lassign [mos_size MNP] nmos_w nmos_l amp_nf
 lassign [mos_size MPP] pmos_w pmos_l pmos_nf

@@ -11,11 +11,7 @@ open_block hoyvec_out
 
 set devices [read_devices [file join $root circuits hoyvec_out.spice]]
 
-foreach {first second} {INP INN CASP CASN CCP CCN RBP RBN RLP1 RLP2 RLP1 RLN1 RLN1 RLN2} {
-    if {[dict get $devices $first] ne [dict get $devices $second]} {
-        error "X$first and X$second differ in the schematic, and the block is drawn as one size"
-    }
-}
+same_sizes {INP INN CASP CASN CCP CCN RBP RBN RLP1 RLP2 RLP1 RLN1 RLN1 RLN2}
 
 lassign [mos_size INP]    pair_w pair_l pair_nf
 lassign [mos_size CASP]   cascode_w cascode_l cascode_nf
