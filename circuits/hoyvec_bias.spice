@@ -9,14 +9,23 @@
 * ---------------------------------------------------------------------------
 
 * M2 is four times M1, so gm(M1) is near 1/RB and every overdrive follows 1/(mu RB)
-XM1   NG    NG    VSS   VSS   sky130_fd_pr__nfet_01v8   w=16   l=1    nf=4   ad=2.32 as=3.48 pd=17.2 ps=25.7
-XM2   PG    NG    NS    VSS   sky130_fd_pr__nfet_01v8   w=64   l=1    nf=16  ad=9.28 as=10.4 pd=68.6 ps=77.2
-* 5.5 um gives 50 uA at tt with the contact heads
-XRB   NS    VSS   VSS         sky130_fd_pr__res_high_po w=1.41 l=5.5
+* Fingers of 8/2 um keep the threshold mismatch, which the loop turns into
+* reference current four times over, to about 0.7% of the current.
+XM1   NG    NG    VSS   VSS   sky130_fd_pr__nfet_01v8   w=32   l=2    nf=4   ad=4.64 as=6.96 pd=33.16 ps=49.74
+XM2   PG    NG    NS    VSS   sky130_fd_pr__nfet_01v8   w=128  l=2    nf=16  ad=18.56 as=20.88 pd=132.64 ps=149.22
 
-* L of 1 um keeps the mirror error under 2% across the 1.71 to 1.89 V supply
-XM3   PG    PG    VDD   VDD   sky130_fd_pr__pfet_01v8   w=32   l=1    nf=8   ad=4.64 as=5.8  pd=34.3 ps=42.9
-XM4   NG    PG    VDD   VDD   sky130_fd_pr__pfet_01v8   w=32   l=1    nf=8   ad=4.64 as=5.8  pd=34.3 ps=42.9
+* Two series pairs in parallel set 50 uA at tt with the contact heads. The
+* four segments give RB four times the area of one, because its own spread
+* enters the current twice.
+XRB1  NS    NB1   VSS         sky130_fd_pr__res_high_po w=1.41 l=5.17
+XRB2  NB1   VSS   VSS         sky130_fd_pr__res_high_po w=1.41 l=5.17
+XRB3  NS    NB2   VSS         sky130_fd_pr__res_high_po w=1.41 l=5.17
+XRB4  NB2   VSS   VSS         sky130_fd_pr__res_high_po w=1.41 l=5.17
+
+* The loop doubles the mirror's ratio error in the reference, so the pmos
+* mirror and its copies to the LNA, the VM core and VX use 8/2 um fingers.
+XM3   PG    PG    VDD   VDD   sky130_fd_pr__pfet_01v8   w=64   l=2    nf=8   ad=9.28 as=11.6 pd=66.32 ps=82.9
+XM4   NG    PG    VDD   VDD   sky130_fd_pr__pfet_01v8   w=64   l=2    nf=8   ad=9.28 as=11.6 pd=66.32 ps=82.9
 
 * ---------------------------------------------------------------------------
 * Start-up
@@ -31,11 +40,11 @@ XMS3  SU    NG    VSS   VSS   sky130_fd_pr__nfet_01v8   w=4    l=1    nf=1   ad=
 * Reference currents
 * ---------------------------------------------------------------------------
 
-XM5   IB_LNA PG   VDD   VDD   sky130_fd_pr__pfet_01v8   w=32   l=1    nf=8   ad=4.64 as=5.8  pd=34.3 ps=42.9
+XM5   IB_LNA PG   VDD   VDD   sky130_fd_pr__pfet_01v8   w=64   l=2    nf=8   ad=9.28 as=11.6 pd=66.32 ps=82.9
 * 300 uA, of which the helper diode DV takes a third and the VM core's own
 * diode the rest, so the unit current is unchanged and the gate of the 30 VM
 * tail units recovers faster after a code change kicks it
-XM6   IB_VM  PG   VDD   VDD   sky130_fd_pr__pfet_01v8   w=192  l=1    nf=48  ad=27.84 as=29.0 pd=205.9 ps=214.5
+XM6   IB_VM  PG   VDD   VDD   sky130_fd_pr__pfet_01v8   w=384  l=2    nf=48  ad=55.68 as=58.0 pd=397.92 ps=414.5
 XDV   IB_VM  IB_VM VSS  VSS   sky130_fd_pr__nfet_01v8   w=14   l=0.5  nf=10  ad=2.03 as=2.436 pd=16.9 ps=20.28
 
 * ---------------------------------------------------------------------------
@@ -49,7 +58,7 @@ XDV   IB_VM  IB_VM VSS  VSS   sky130_fd_pr__nfet_01v8   w=14   l=0.5  nf=10  ad=
 * mid-window at every corner: about 220 mV each side at tt, ss and ff, and
 * 78 mV at fs, 1.71 V, 85 C, res low, where a ground-referred replica left
 * the pair 50 mV.
-XM8   VX    PG    VDD   VDD   sky130_fd_pr__pfet_01v8   w=32   l=1    nf=8   ad=4.64 as=5.8  pd=34.3 ps=42.9
+XM8   VX    PG    VDD   VDD   sky130_fd_pr__pfet_01v8   w=64   l=2    nf=8   ad=9.28 as=11.6 pd=66.32 ps=82.9
 XMR1  VX    VX    NR1   VSS   sky130_fd_pr__nfet_01v8   w=1.85 l=0.15 nf=1   ad=0.537 as=0.537 pd=4.28 ps=4.28
 XRR1  NR1   VSS   VSS         sky130_fd_pr__res_high_po w=1.41 l=4
 XRV1  VDD   VCM_VM VSS        sky130_fd_pr__res_high_po w=0.69 l=40
@@ -62,26 +71,30 @@ XCV1  VCM_VM VSS                sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * The loop holds 0.55 VDD across RS, so IB_OUT follows VDD/R instead of the
 * 1/(mu R^2) of the beta multiplier. The output loads are the same poly, so
-* their drop stays near 0.6 V at every corner and the stage neither starves
+* their drop stays near 0.55 V at every corner and the stage neither starves
 * its stack at 85 C and 1.71 V nor draws 40% more current where R is low.
 XRD1  VDD   VD    VSS         sky130_fd_pr__res_high_po w=0.69 l=56.7
 XRD2  VD    VSS   VSS         sky130_fd_pr__res_high_po w=0.69 l=69.3
 
 * error amplifier, biased from the beta multiplier
-* A 12 uA tail on NG and a 16 um pair near weak inversion keep the tail over
-* its Vdsat with both inputs at 0.55 VDD, down to 1.71 V at ss.
+* MA0 and MS3 keep the 4/1 um fingers of the pair, so against M1's 2 um they
+* take less than a quarter of its current: 8 uA at tt, 5 uA at ss. The low
+* tail current and the 16 um pair near weak inversion keep the tail over its
+* Vdsat with both inputs at 0.55 VDD, down to 1.71 V at 85 C.
 XMA0  TA    NG    VSS   VSS   sky130_fd_pr__nfet_01v8   w=4    l=1    nf=1   ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMA1  NA    VS    TA    VSS   sky130_fd_pr__nfet_01v8   w=16   l=1    nf=4   ad=2.32 as=3.48 pd=17.2 ps=25.7
 XMA2  PO    VD    TA    VSS   sky130_fd_pr__nfet_01v8   w=16   l=1    nf=4   ad=2.32 as=3.48 pd=17.2 ps=25.7
 XMA3  NA    NA    VDD   VDD   sky130_fd_pr__pfet_01v8   w=4    l=1    nf=1   ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMA4  PO    NA    VDD   VDD   sky130_fd_pr__pfet_01v8   w=4    l=1    nf=1   ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 5.4 pF sets the dominant pole, for 57 to 67 deg of phase margin at every
-* corner with the 21.5 kohm node at VS as the second pole. PO follows VDD.
+* 5.4 pF sets the dominant pole, for 60 to 70 deg of phase margin at every
+* corner with the 24 kohm node at VS as the second pole. PO follows VDD.
 XCA   PO    VDD               sky130_fd_pr__cap_mim_m3_1 w=52 l=52
 
-* 21.5 kohm sets 46 uA and the output tail to 5.8 mA at tt
+* 23.8 kohm sets 42 uA and the output tail to 5.2 mA at tt. The rest of the
+* power row is kept for mismatch, at the cost of 0.03 dB of noise figure at
+* 85 C.
 XMS   VS    PO    VDD   VDD   sky130_fd_pr__pfet_01v8   w=32   l=1    nf=8   ad=4.64 as=5.8  pd=34.3 ps=42.9
-XRS   VS    VSS   VSS         sky130_fd_pr__res_high_po w=1.41 l=91.1
+XRS   VS    VSS   VSS         sky130_fd_pr__res_high_po w=1.41 l=102.06
 XM7   IB_OUT PO   VDD   VDD   sky130_fd_pr__pfet_01v8   w=32   l=1    nf=8   ad=4.64 as=5.8  pd=34.3 ps=42.9
 
 * ---------------------------------------------------------------------------

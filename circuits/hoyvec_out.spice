@@ -18,18 +18,18 @@ XRBN     GATEN  VCM_OUT  VSS  sky130_fd_pr__res_high_po  w=1.41  l=4.5
 * ---------------------------------------------------------------------------
 * Tail mirror
 * ---------------------------------------------------------------------------
-* A narrower diode finger gives a ratio of 134, which sets 5.8 mA from 50 uA
+* A narrower diode finger gives a ratio of 134, which sets 5.2 mA from 42 uA
 * at the tail's lower drain voltage. IB_OUT follows VDD/R, so the load drop
-* holds near 0.6 V at every corner.
+* holds near 0.55 V at every corner.
 XDIODE   IB_OUT IB_OUT   VSS   VSS  sky130_fd_pr__nfet_01v8  w=2.7  l=0.3   nf=1   ad=0.783  as=0.783  pd=6.58    ps=6.58
 XTAIL    TAIL   IB_OUT   VSS   VSS  sky130_fd_pr__nfet_01v8  w=360  l=0.3   nf=120 ad=52.2   as=53.07  pd=394.8   ps=401.4
 
 * ---------------------------------------------------------------------------
 * Input pair and cascode
 * ---------------------------------------------------------------------------
-* Current and width are set by noise. At 2.9 mA a side the pair refers about
-* 0.5 to the noise factor at ff, and 2I/gm is still 0.18 V at ss. There is no
-* degeneration because the gain cannot spare it.
+* Current and width are set by noise. At 2.6 mA a side the stage refers
+* about 0.6 to the noise factor at ff, and 2I/gm is still about 0.17 V at
+* ss. There is no degeneration because the gain cannot spare it.
 * Each gate drives the opposite output, so the stage does not invert.
 XINP     CASN   GATEP    TAIL  VSS  sky130_fd_pr__nfet_01v8  w=84   l=0.15  nf=12  ad=12.18  as=14.21  pd=87.48   ps=102.1
 XINN     CASP   GATEN    TAIL  VSS  sky130_fd_pr__nfet_01v8  w=84   l=0.15  nf=12  ad=12.18  as=14.21  pd=87.48   ps=102.1

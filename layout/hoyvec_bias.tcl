@@ -11,25 +11,29 @@ open_block hoyvec_bias
 
 set devices [read_devices [file join $root circuits hoyvec_bias.spice]]
 
-# The mirror arrays are drawn in two-finger units of one finger size, so
-# every device in an array must share it and have an even finger count.
-set unit_w 0
-set unit_l 0
-foreach name {M1 M2 M3 M4 M5 M6 M7 M8 MS MA1 MA2} {
-    lassign [mos_size $name] w l nf
-    if {$unit_w == 0} {
-        set unit_w $w
-        set unit_l $l
+# The mirror arrays are drawn in two-finger units of two finger sizes: one
+# for the beta multiplier and its copies, one for the output-current loop
+# and its error amplifier. Every device of a group must share its group's
+# size and have an even finger count.
+set unit_size [dict create]
+foreach {group names} {core {M1 M2 M3 M4 M5 M6 M8} loop {M7 MS MA1 MA2}} {
+    foreach name $names {
+        lassign [mos_size $name] w l nf
+        if {![dict exists $unit_size $group]} {
+            dict set unit_size $group [list $w $l]
+        }
+        lassign [dict get $unit_size $group] unit_w unit_l
+        if {$w != $unit_w || $l != $unit_l || $nf % 2} {
+            error "X$name ($w x $l, $nf fingers) does not fit the $unit_w x $unit_l two-finger unit"
+        }
+        set units($name) [expr {$nf / 2}]
     }
-    if {$w != $unit_w || $l != $unit_l || $nf % 2} {
-        error "X$name ($w x $l, $nf fingers) does not fit the $unit_w x $unit_l two-finger unit"
-    }
-    set units($name) [expr {$nf / 2}]
 }
+lassign [dict get $unit_size loop] unit_w unit_l
 foreach name {MA0 MA3 MA4 MS3} {
     lassign [mos_size $name] w l nf
     if {$w != $unit_w || $l != $unit_l || $nf != 1} {
-        error "X$name is drawn as one finger of the array's size"
+        error "X$name is drawn as one finger of the loop's size"
     }
 }
 if {$units(MA1) != 2 || $units(MA2) != 2} {
@@ -98,6 +102,7 @@ set decap_y0    5.8
 set resistor_y0  115.0
 set wide_pitch   3.3
 set narrow_pitch 2.5
+set resistor_gap 1.0
 
 # MIMs
 set mim_y0  141.0
@@ -402,14 +407,21 @@ head_link $right $first $second
 head_link $left $second $third
 head_lead VSS $right $third 0
 
-# The reference resistors share the first two divider rows, right of the
-# segments, with their spine leads between the rows.
-lassign [resistor xrb RB 72.0 $first] left right
-head_lead NS $left $first 1.65
-head_lead VSS $right $first 0
-lassign [resistor xrr1 RR1 72.0 $second] left right
-head_lead NR1 $left $second 1.65
-head_lead VSS $right $second 0
+# The reference resistors share the divider rows, right of the segments.
+# RB's series pairs take the first two rows, their NS heads on one lead
+# between the rows. XRR1 sits on the third row's VSS lead.
+set reference_x 72.0
+foreach {one other row_y offset} [list RB1 RB2 $first 1.65 RB3 RB4 $second -1.65] {
+    lassign [resistor x[string tolower $one] $one $reference_x $row_y] left middle
+    set next_x [expr {$middle + 1.08 + $resistor_gap}]
+    lassign [resistor x[string tolower $other] $other $next_x $row_y] joined right
+    head_lead NS $left $row_y $offset
+    rect m1 [expr {$middle - 0.15}] [expr {$row_y - 0.15}] [expr {$joined + 0.15}] [expr {$row_y + 0.15}]
+    head_lead VSS $right $row_y 0
+}
+lassign [resistor xrr1 RR1 $reference_x $third] left right
+head_lead NR1 $left $third 1.65
+via1 $right $third h
 
 set y [expr {$y + $wide_pitch}]
 lassign [resistor xro1 RO1 3.0 $y] left right
@@ -509,20 +521,23 @@ foreach {name nf} [list MR1 $mr_nf MS1 $ms1_nf MS2 $ms2_nf] {
     }
 }
 
-# units of the arrays
-proc unit {instance type even odd gate} {
-    return [list $instance $type $::unit_w $::unit_l 2 $even $odd $gate]
+# units of the arrays, in the core or loop size
+proc unit {instance type even odd gate {group core}} {
+    lassign [dict get $::unit_size $group] w l
+    return [list $instance $type $w $l 2 $even $odd $gate]
 }
 proc single {instance type source drain gate} {
-    return [list $instance $type $::unit_w $::unit_l 1 $source $drain $gate]
+    lassign [dict get $::unit_size loop] w l
+    return [list $instance $type $w $l 1 $source $drain $gate]
 }
-proc dummy {instance type} {
+proc dummy {instance type {group core}} {
+    lassign [dict get $::unit_size $group] w l
     set rail [expr {$type eq "n" ? "VSS" : "VDD"}]
-    return [list $instance $type $::unit_w $::unit_l 2 $rail $rail $rail]
+    return [list $instance $type $w $l 2 $rail $rail $rail]
 }
-proc tap_slot {type} {
+proc tap_slot {type {group core}} {
     set rail [expr {$type eq "n" ? "VSS" : "VDD"}]
-    return [list tap $type $::unit_w 0.21 0 $rail $rail $rail]
+    return [list tap $type [lindex [dict get $::unit_size $group] 0] 0.21 0 $rail $rail $rail]
 }
 
 set row_bottom [expr {$mim_top + 0.8}]
@@ -548,23 +563,28 @@ lassign [next_row [list \
 
 # error amplifier, ABBA pair with its tail and the start-up pull-down
 lassign [next_row [list \
-    [tap_slot n] \
-    [dummy xdea0 n] \
+    [tap_slot n loop] \
+    [dummy xdea0 n loop] \
     [single xms3 n VSS SU NG] \
     [single xma0 n VSS TA NG] \
-    [unit xma1_0 n TA NA VS] \
-    [unit xma2_0 n TA PO VD] \
-    [unit xma2_1 n TA PO VD] \
-    [unit xma1_1 n TA NA VS] \
-    [dummy xdea1 n] \
-    [tap_slot n]] \
+    [unit xma1_0 n TA NA VS loop] \
+    [unit xma2_0 n TA PO VD loop] \
+    [unit xma2_1 n TA PO VD loop] \
+    [unit xma1_1 n TA NA VS loop] \
+    [dummy xdea1 n loop] \
+    [tap_slot n loop]] \
     {VSS SU TA NA PO} {VSS NG VS VD}] y bottom top
+
+# The core rows are too long for taps at their ends and middle alone, so a
+# tap follows every third place of a row's pattern, which keeps each row
+# symmetric and every diffusion within 15 um of a tap.
+set tap_after {2 5 8}
 
 # beta multiplier's nmos pair, 1:4 in common centroid
 set pattern {D 2 2 1 2 2 2 2 1 2 2 D}
 set slots [list [tap_slot n]]
 set count [dict create 1 0 2 0 D 0]
-foreach item $pattern {
+foreach item $pattern position [lsearch -all $pattern *] {
     set index [dict get $count $item]
     dict incr count $item
     switch $item {
@@ -572,7 +592,7 @@ foreach item $pattern {
         1 {lappend slots [unit xm1_$index n VSS NG NG]}
         2 {lappend slots [unit xm2_$index n NS PG NG]}
     }
-    if {[llength $slots] == [llength $pattern] / 2 + 1} {
+    if {$position in $tap_after} {
         lappend slots [tap_slot n]
     }
 }
@@ -583,19 +603,20 @@ lassign [next_row $slots {VSS NS NG PG} {VSS NG}] y bottom top
 set row_bottom [expr {$row_bottom + 1.0}]
 set pmos_bottom $row_bottom
 lassign [next_row [list \
-    [tap_slot p] \
-    [dummy xdpa0 p] \
+    [tap_slot p loop] \
+    [dummy xdpa0 p loop] \
     [single xma3 p VDD NA NA] \
     [single xma4 p VDD PO NA] \
-    [dummy xdpa1 p] \
+    [dummy xdpa1 p loop] \
     [list xms2 p $ms2_w $ms2_l 1 VDD SU VSS] \
-    [tap_slot p]] \
+    [tap_slot p loop]] \
     {VDD NA PO SU} {VDD NA VSS}] y bottom top
 
 # PMOS mirror and its outputs in one array. Rows 0 and 3 hold the mirror
 # and the LNA and VM outputs, rows 1 and 2 the VCM replica feed and the
-# output-stage loop. Each row reads the same both ways and row 3 repeats
-# row 0, so every device's centroid is the array's centre.
+# output-stage loop, whose units (7 and S) keep the loop's shorter finger.
+# Each row reads the same both ways and row 3 repeats row 0, so every
+# device's centroid is the array's centre.
 set outer {6 5 6 4 3 6 6 3 4 6 5 6}
 set inner {6 7 6 8 S 6 6 S 8 6 7 6}
 set drain_of [dict create 3 PG 4 NG 5 IB_LNA 6 IB_VM 7 IB_OUT 8 VX S VS]
@@ -605,9 +626,10 @@ foreach row {0 1 2 3} pattern [list $outer $inner $inner $outer] {
     set slots [list [tap_slot p] [dummy xdp${row}_0 p]]
     foreach item $pattern index [lsearch -all $pattern *] {
         set name [expr {$item eq "S" ? "ms" : "m$item"}]
+        set group [expr {$item in {7 S} ? "loop" : "core"}]
         dict incr count $name
-        lappend slots [unit x${name}_[dict get $count $name] p VDD [dict get $drain_of $item] [dict get $gate_of $item]]
-        if {$index == [llength $pattern] / 2 - 1} {
+        lappend slots [unit x${name}_[dict get $count $name] p VDD [dict get $drain_of $item] [dict get $gate_of $item] $group]
+        if {$index in $tap_after} {
             lappend slots [tap_slot p]
         }
     }
