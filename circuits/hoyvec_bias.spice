@@ -8,22 +8,23 @@
 * Beta multiplier
 * ---------------------------------------------------------------------------
 
-* M2 is four times M1, so gm(M1) is near 1/RB and every overdrive follows 1/(mu RB)
-* Fingers of 8/2 um keep the threshold mismatch, which the loop turns into
-* reference current four times over, to about 0.7% of the current.
-XM1   NG    NG    VSS   VSS   sky130_fd_pr__nfet_01v8   w=32   l=2    nf=4   ad=4.64 as=6.96 pd=33.16 ps=49.74
-XM2   PG    NG    NS    VSS   sky130_fd_pr__nfet_01v8   w=128  l=2    nf=16  ad=18.56 as=20.88 pd=132.64 ps=149.22
+* M2 is eight times M1, so gm(M1) is near 1.3/RB and every overdrive follows
+* 1/(mu RB). The loop turns a ratio error of the pmos mirror into 1.5 times
+* that error of reference current, where a ratio of 4 gave twice, and the
+* pair's threshold mismatch into a quarter less.
+XM1   NG    NG    VSS   VSS   sky130_fd_pr__nfet_01v8   w=16   l=1    nf=4   ad=2.32 as=3.48 pd=17.2 ps=25.7
+XM2   PG    NG    NS    VSS   sky130_fd_pr__nfet_01v8   w=128  l=1    nf=32  ad=18.56 as=19.72 pd=137.28 ps=145.86
 
 * Two series pairs in parallel set 50 uA at tt with the contact heads. The
 * four segments give RB four times the area of one, because its own spread
 * enters the current twice.
-XRB1  NS    NB1   VSS         sky130_fd_pr__res_high_po w=1.41 l=5.17
-XRB2  NB1   VSS   VSS         sky130_fd_pr__res_high_po w=1.41 l=5.17
-XRB3  NS    NB2   VSS         sky130_fd_pr__res_high_po w=1.41 l=5.17
-XRB4  NB2   VSS   VSS         sky130_fd_pr__res_high_po w=1.41 l=5.17
+XRB1  NS    NB1   VSS         sky130_fd_pr__res_high_po w=1.41 l=8.13
+XRB2  NB1   VSS   VSS         sky130_fd_pr__res_high_po w=1.41 l=8.13
+XRB3  NS    NB2   VSS         sky130_fd_pr__res_high_po w=1.41 l=8.13
+XRB4  NB2   VSS   VSS         sky130_fd_pr__res_high_po w=1.41 l=8.13
 
-* The loop doubles the mirror's ratio error in the reference, so the pmos
-* mirror and its copies to the LNA, the VM core and VX use 8/2 um fingers.
+* 8/2 um fingers in the pmos mirror and its copies to the LNA, the VM core
+* and VX keep their ratio errors near 0.5%.
 XM3   PG    PG    VDD   VDD   sky130_fd_pr__pfet_01v8   w=64   l=2    nf=8   ad=9.28 as=11.6 pd=66.32 ps=82.9
 XM4   NG    PG    VDD   VDD   sky130_fd_pr__pfet_01v8   w=64   l=2    nf=8   ad=9.28 as=11.6 pd=66.32 ps=82.9
 
@@ -77,10 +78,8 @@ XRD1  VDD   VD    VSS         sky130_fd_pr__res_high_po w=0.69 l=56.7
 XRD2  VD    VSS   VSS         sky130_fd_pr__res_high_po w=0.69 l=69.3
 
 * error amplifier, biased from the beta multiplier
-* MA0 and MS3 keep the 4/1 um fingers of the pair, so against M1's 2 um they
-* take less than a quarter of its current: 8 uA at tt, 5 uA at ss. The low
-* tail current and the 16 um pair near weak inversion keep the tail over its
-* Vdsat with both inputs at 0.55 VDD, down to 1.71 V at 85 C.
+* A 12 uA tail on NG and a 16 um pair near weak inversion keep the tail over
+* its Vdsat with both inputs at 0.55 VDD, down to 1.71 V at ss.
 XMA0  TA    NG    VSS   VSS   sky130_fd_pr__nfet_01v8   w=4    l=1    nf=1   ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMA1  NA    VS    TA    VSS   sky130_fd_pr__nfet_01v8   w=16   l=1    nf=4   ad=2.32 as=3.48 pd=17.2 ps=25.7
 XMA2  PO    VD    TA    VSS   sky130_fd_pr__nfet_01v8   w=16   l=1    nf=4   ad=2.32 as=3.48 pd=17.2 ps=25.7

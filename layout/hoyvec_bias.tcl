@@ -11,12 +11,12 @@ open_block hoyvec_bias
 
 set devices [read_devices [file join $root circuits hoyvec_bias.spice]]
 
-# The mirror arrays are drawn in two-finger units of two finger sizes: one
-# for the beta multiplier and its copies, one for the output-current loop
-# and its error amplifier. Every device of a group must share its group's
-# size and have an even finger count.
+# The arrays are drawn in two-finger units of two finger sizes: one for the
+# pmos mirror of the beta multiplier and its copies, one for the nmos pair,
+# the output-current loop and the error amplifier. Every device of a group
+# must share its group's size and have an even finger count.
 set unit_size [dict create]
-foreach {group names} {core {M1 M2 M3 M4 M5 M6 M8} loop {M7 MS MA1 MA2}} {
+foreach {group names} {mirror {M3 M4 M5 M6 M8} loop {M1 M2 M7 MS MA1 MA2}} {
     foreach name $names {
         lassign [mos_size $name] w l nf
         if {![dict exists $unit_size $group]} {
@@ -521,8 +521,8 @@ foreach {name nf} [list MR1 $mr_nf MS1 $ms1_nf MS2 $ms2_nf] {
     }
 }
 
-# units of the arrays, in the core or loop size
-proc unit {instance type even odd gate {group core}} {
+# units of the arrays, in the mirror or loop size
+proc unit {instance type even odd gate {group mirror}} {
     lassign [dict get $::unit_size $group] w l
     return [list $instance $type $w $l 2 $even $odd $gate]
 }
@@ -530,12 +530,12 @@ proc single {instance type source drain gate} {
     lassign [dict get $::unit_size loop] w l
     return [list $instance $type $w $l 1 $source $drain $gate]
 }
-proc dummy {instance type {group core}} {
+proc dummy {instance type {group mirror}} {
     lassign [dict get $::unit_size $group] w l
     set rail [expr {$type eq "n" ? "VSS" : "VDD"}]
     return [list $instance $type $w $l 2 $rail $rail $rail]
 }
-proc tap_slot {type {group core}} {
+proc tap_slot {type {group mirror}} {
     set rail [expr {$type eq "n" ? "VSS" : "VDD"}]
     return [list tap $type [lindex [dict get $::unit_size $group] 0] 0.21 0 $rail $rail $rail]
 }
@@ -575,28 +575,31 @@ lassign [next_row [list \
     [tap_slot n loop]] \
     {VSS SU TA NA PO} {VSS NG VS VD}] y bottom top
 
-# The core rows are too long for taps at their ends and middle alone, so a
-# tap follows every third place of a row's pattern, which keeps each row
-# symmetric and every diffusion within 15 um of a tap.
-set tap_after {2 5 8}
+# The long rows need taps between their ends and middle, so a tap follows
+# the places of a pattern listed with it, which keeps each row symmetric
+# and every diffusion within 15 um of a tap.
 
-# beta multiplier's nmos pair, 1:4 in common centroid
-set pattern {D 2 2 1 2 2 2 2 1 2 2 D}
-set slots [list [tap_slot n]]
+# beta multiplier's nmos pair, 1:8 in common centroid
+set pattern {D 2 2 2 2 1 2 2 2 2 2 2 2 2 1 2 2 2 2 D}
+set tap_after {4 9 14}
+set slots [list [tap_slot n loop]]
 set count [dict create 1 0 2 0 D 0]
 foreach item $pattern position [lsearch -all $pattern *] {
     set index [dict get $count $item]
     dict incr count $item
     switch $item {
-        D {lappend slots [dummy xdn$index n]}
-        1 {lappend slots [unit xm1_$index n VSS NG NG]}
-        2 {lappend slots [unit xm2_$index n NS PG NG]}
+        D {lappend slots [dummy xdn$index n loop]}
+        1 {lappend slots [unit xm1_$index n VSS NG NG loop]}
+        2 {lappend slots [unit xm2_$index n NS PG NG loop]}
     }
     if {$position in $tap_after} {
-        lappend slots [tap_slot n]
+        lappend slots [tap_slot n loop]
     }
 }
-lappend slots [tap_slot n]
+lappend slots [tap_slot n loop]
+if {[dict get $count 1] != $units(M1) || [dict get $count 2] != $units(M2)} {
+    error "the nmos row holds [dict get $count 1] and [dict get $count 2] units, the schematic $units(M1) and $units(M2)"
+}
 lassign [next_row $slots {VSS NS NG PG} {VSS NG}] y bottom top
 
 # error amplifier load and start-up pull-up, in the pmos well
@@ -619,6 +622,7 @@ lassign [next_row [list \
 # device's centroid is the array's centre.
 set outer {6 5 6 4 3 6 6 3 4 6 5 6}
 set inner {6 7 6 8 S 6 6 S 8 6 7 6}
+set tap_after {2 5 8}
 set drain_of [dict create 3 PG 4 NG 5 IB_LNA 6 IB_VM 7 IB_OUT 8 VX S VS]
 set gate_of  [dict create 3 PG 4 PG 5 PG 6 PG 7 PO 8 PG S PO]
 set count [dict create]
@@ -626,7 +630,7 @@ foreach row {0 1 2 3} pattern [list $outer $inner $inner $outer] {
     set slots [list [tap_slot p] [dummy xdp${row}_0 p]]
     foreach item $pattern index [lsearch -all $pattern *] {
         set name [expr {$item eq "S" ? "ms" : "m$item"}]
-        set group [expr {$item in {7 S} ? "loop" : "core"}]
+        set group [expr {$item in {7 S} ? "loop" : "mirror"}]
         dict incr count $name
         lappend slots [unit x${name}_[dict get $count $name] p VDD [dict get $drain_of $item] [dict get $gate_of $item] $group]
         if {$index in $tap_after} {
