@@ -42,7 +42,7 @@ nodes or held a block alone. Those runs are not recorded.
    dropped 0.77 V and the pair was left 44 mV over Vdsat (margin bench on
    commit eab53b0, ``runs/noise_attempts.md`` section 5). IB_OUT now comes
    from a loop that holds 0.55 VDD across a poly resistor, so the load drop
-   stays near 0.6 V, and VCM_OUT is a fixed fraction of VDD (5.4). The
+   holds over the corners, and VCM_OUT is a fixed fraction of VDD (5.4). The
    output stage's smallest margin at that crossing rose from 44 to 138 mV,
    and to 157 mV with the divider of 5.5.
 
@@ -56,7 +56,7 @@ nodes or held a block alone. Those runs are not recorded.
 1.6 Phase margin of the current loop
    With 1.8 pF on the amplifier output the loop crossed over near 60 MHz
    with 33 to 36 degrees of phase margin (abs(1 + T) of 0.44 to 0.47), under
-   the 0.5 of the project's row. The second pole is the 21.5 kohm node at
+   the 0.5 of the project's row. The second pole is the RS node at
    VS. XCA is now 5.4 pF, which gives 0.71 at ff and 0.73 at ss
    (stability bench).
 
@@ -93,6 +93,47 @@ nodes or held a block alone. Those runs are not recorded.
    the same both ways. A substrate tap runs up every gap between the
    columns of the VCM_OUT decoupling devices, which widened those gaps from
    0.45 to 1.1 um.
+
+1.11 Supply power under mismatch
+   The power row judged the nominal sample alone. Over the 30 mismatch
+   samples at tt the supply reached 45.99 mW, five samples over 45 mW, with
+   43.39 mW nominal and a standard deviation of 1.48 mW. Operating-point
+   runs of the chain's schematics over 60 seeds, with the kit's threshold
+   mismatch off outside one group of devices at a time, split the spread of
+   IB_LNA (about 3.5%) into the pmos mirror M3/M4 (2.9%, which the 1:4
+   loop doubles), RB (1.4%), the nmos pair (1.3%) and the copies M5/M6
+   (0.9%).
+   The LNA's pmos diode and the output stage's 2.7 um diode add about 2%
+   and 4.5% of their own blocks' currents, which no bias change reaches.
+   The pmos mirror and its copies now use 8/2 um fingers at the same W/L,
+   RB is four segments in a series-parallel pair, M2 is eight times M1,
+   and RS is 23.8 kohm, which takes the output tail from 5.8 to 5.2 mA. The
+   30 samples now reach 43.96 mW, with 42.32 mW nominal and a standard
+   deviation of 0.73 mW (``runs/signoff.md``). The noise figure rose from
+   7.61 to 7.68 dB at ff and by 0.02 to 0.05 dB at the 85 C crossings, to
+   8.95 dB at ss, 1.71 V, res high, and the power at ff fell from 61.4 to
+   59.0 mW (``runs/crossings.md``).
+
+   The first fix lengthened the nmos pair to 2 um instead of raising its
+   ratio. It met the row with 43.81 mW, but the longer pair raised the bias
+   currents at hot corners by about 2%, so at fs, 1.71 V, 85 C, res low the
+   settling bench read 0.203 dB at 10 ns and the operating margin 70.6 mV
+   (``runs/crossings.md`` of commit 8653635). The same lengthening in the
+   error amplifier and the output-current loop cut the loop's modulus
+   margin to 0.35 in a scratch run, so they keep their 4/1 um fingers.
+
+1.12 Taps of the longer bias rows
+   With 2 um fingers the pmos rows grew to about 80 um, and Magic's
+   latch-up rules (LU.2, LU.3) flagged 13 places more than 15 um from a
+   tap, because the rows had taps only at their ends and middle. A tap now
+   follows every third place of each long row's pattern (every fifth in the
+   nmos pair's row), which keeps every pattern symmetric.
+
+1.13 Divider drawn over its own segment
+   The loop that placed RB's segments reused the variable that steps up the
+   resistor rows, so XRO1 was drawn over the third segment of XRO2. LVS
+   found one resistor missing and the divider's middle node on VCM_OUT. The
+   loop has its own variable.
 
 2. LNA
 ------
@@ -242,9 +283,10 @@ nodes or held a block alone. Those runs are not recorded.
 5.2 Output stage noise
    At 2.9 mA the output pair referred 1.22 to the noise factor at ff, the
    largest single term of the chain, because the stage gave only 2.6 dB
-   there. The stage now runs at 5.8 mA with an 84 um pair, a 56 um cascode
-   and 209 ohm loads. It gives 6.8 to 8.4 dB and refers 0.5 at ff. The wider
-   pair lowers its overdrive, and IP1dB at ss moved from -20.3 to -20.8 dBm.
+   there. The stage was taken to 5.8 mA with an 84 um pair, a 56 um
+   cascode and 209 ohm loads. It gave 6.8 to 8.4 dB and referred 0.5 at ff.
+   The wider pair lowers its overdrive, and IP1dB at ss moved from -20.3 to
+   -20.8 dBm. Note 1.11 takes the tail to 5.2 mA.
 
 5.3 Common mode of the coupled gates
    A code change steps the summing node's common mode by up to 0.3 V. The
