@@ -18,8 +18,8 @@ slice runs at the same current density. A cascode output stage drives the
 mixer input, and a beta multiplier with start-up biases every block. Codes
 and signs are pins, and there is no on-chip logic.
 
-At typical conditions the gain is 20.2 dB, the noise figure 7.2 dB, the
-input 1 dB compression point -18.5 dBm and the supply power 43.4 mW. The
+At typical conditions the gain is 19.8 dB, the noise figure 7.3 dB, the
+input 1 dB compression point -18.7 dBm and the supply power 42.3 mW. The
 RMS phase error over the eight states is 1.2 degrees before any
 calibration. These figures are from the sign-off run (``runs/signoff.md``)
 at tt, with every block extracted. The IP is one macro of 391.72 x
@@ -44,17 +44,17 @@ Pin                 Direction  Function
 ==================  =========  ==================================================
 VDD, VSS            supply     1.71 to 1.89 V
 RFIN_P, RFIN_N      input      RF input from a 100 ohm differential source, AC-coupled inside
-RFOUT_P, RFOUT_N    output     RF output into the mixer input, about 1.2 V common mode at tt (VDD - 0.6 V)
+RFOUT_P, RFOUT_N    output     RF output into the mixer input, about 1.25 V common mode at tt (VDD - 0.55 V)
 I_B0 to I_B3        input      I code, binary, I_B3 most significant
 I_SGN, I_SGN_B      input      I sign, true and complement
 Q_B0 to Q_B3        input      Q code
 Q_SGN, Q_SGN_B      input      Q sign, true and complement
 ==================  =========  ==================================================
 
-The output stage's loads drop about 0.6 V at every corner, because its
+The output stage's loads drop about 0.55 V at every corner, because its
 current follows VDD/R (section 4.2). The model parameters fitted to the
-extracted chain in ``runs/signoff.md`` put the output common mode at 1.19 V
-at tt, 1.14 V at ss and 1.24 V at ff.
+extracted chain in ``runs/signoff.md`` put the output common mode at 1.25 V
+at tt, 1.20 V at ss and 1.31 V at ff.
 
 Control pins swing between VSS and VDD. Each is decoupled inside by a
 2 pF MIM capacitor, so a driver with 500 ohm of output resistance settles
@@ -130,15 +130,15 @@ The characteristics at the three corners are listed below.
      - Unit
      - Source
    * - Gain, worst state, 2.40 to 2.48 GHz, max gain
-     - 19.10
-     - 20.17
-     - 20.57
+     - 18.74
+     - 19.81
+     - 20.38
      - dB
      - extracted, ``runs/signoff.md``; min at ff, max at ss
    * - Gain, best state, 2.40 to 2.48 GHz, max gain
-     - 19.94
-     - 21.04
-     - 21.65
+     - 19.59
+     - 20.68
+     - 21.46
      - dB
      - extracted, ``runs/band.csv``; min at ff, max at ss
    * - RMS phase error over the eight states
@@ -150,7 +150,7 @@ The characteristics at the three corners are listed below.
    * - RMS phase error, 30 mismatch samples at tt
      -
      -
-     - 1.47
+     - 1.52
      - deg
      - extracted, ``runs/signoff.md``
    * - RMS gain error over the eight states
@@ -172,7 +172,7 @@ The characteristics at the three corners are listed below.
      - dB
      - extracted, ``runs/signoff.md``; max at ss
    * - Gain control range, every state
-     - 12.50
+     - 12.51
      - 12.67
      -
      - dB
@@ -180,55 +180,62 @@ The characteristics at the three corners are listed below.
    * - Phase change from max to min gain, every state
      -
      - 4.0
-     - 4.7
+     - 4.6
      - deg
      - extracted, ``runs/band.csv``; max at ff
    * - Input 1 dB compression, max gain
-     - -20.13
-     - -18.50
-     - -17.34
+     - -20.65
+     - -18.67
+     - -17.11
      - dBm
      - extracted, ``runs/signoff.md``; min at ss
    * - Input IP3, two tones at 2.43 and 2.45 GHz
      -
-     - -8.60
+     - -8.87
      -
      - dBm
      - extracted, ``runs/signoff.md``, tt only
    * - Noise figure at 2.44 GHz, max gain
-     - 6.63
-     - 7.25
-     - 7.61
+     - 6.55
+     - 7.26
+     - 7.68
      - dB
      - extracted, ``runs/signoff.md``; max at ff
    * - S11 across the band
      -
      - -7.98
-     - -6.70
+     - -6.77
      - dB
      - extracted, ``runs/signoff.md``; max at ss
    * - Supply power, state 1, max gain
-     - 29.8
-     - 43.4
-     - 61.4
+     - 29.5
+     - 42.3
+     - 59.0
      - mW
      - extracted, ``runs/crossings.md``; min at ss, max at ff
+   * - Supply power, state 1, max gain, 30 mismatch samples at tt
+     -
+     - 42.42
+     - 43.96
+     - mW
+     - extracted, ``runs/signoff.md``; mean and worst sample, standard
+       deviation 0.73 mW
    * - Settling time after a code change, slowest setting
      - 6.20
-     - 7.02
+     - 7.43
      - 8.26
      - ns
      - extracted, ``runs/crossings.md``; min at ff, max at ss
    * - Gain and phase 10 ns after a code change, against ac
      -
-     - 0.049, 0.10
-     - 0.062, 0.48
+     - 0.050, 0.10
+     - 0.060, 0.45
      - dB, deg
-     - extracted, ``runs/signoff.md`` (tt), ``runs/crossings.md`` (ss, ff); max at ff
+     - extracted, ``runs/signoff.md`` (tt), ``runs/crossings.md`` (ss, ff); max at ss (gain) and ff (phase)
    * - Output common-mode step after a code change
      -
-     - 178
-     - 191
+     - 161
+     - 175
      - mV
      - extracted, ``runs/crossings.md``; max at ss
    * - Output common mode back within 20 mV after a code change
@@ -244,23 +251,23 @@ The characteristics at the three corners are listed below.
      -
      - extracted, ``runs/signoff.md``; min at ff
    * - Bias output-current loop modulus margin, min of \|1 + T\|
-     - 0.660
-     - 0.674
+     - 0.630
+     - 0.641
      -
      -
      - extracted, ``runs/signoff.md``; min at ff
    * - Operating margin, smallest vds - vdsat, max and min gain
-     - 135.7
-     - 172.8
+     - 133.8
+     - 173.1
      -
      - mV
      - extracted, ``runs/signoff.md``; min at ss
    * - Bias start-up, cold over forced start, whole chain
      - 0.9989
-     - 1.0008
-     - 1.0008
+     - 0.9994
+     - 1.0005
      -
-     - extracted, ``runs/signoff.md``; min at ss, max at tt
+     - extracted, ``runs/signoff.md``; min at ss, max at ff
    * - Model phase agreement, 24 settings
      -
      - 0.47
@@ -277,7 +284,7 @@ states and eight signed code pairs outside the code table (section 6.4).
 
 Only the power at tt is bound by the specification (45 mW). The output
 stage's current follows VDD/R from a loop in the bias block, so the drop on
-its loads stays near 0.6 V at every corner. Its gates sit at 0.78 VDD
+its loads stays near 0.55 V at every corner. Its gates sit at 0.78 VDD
 (VCM_OUT), from a 35 uA poly divider decoupled by about 80 pF of nfet gate. The VM core and the LNA keep
 the constant-gm law, in which every current is set through a resistor of
 the beta multiplier, and their power rises with temperature and falls with
@@ -285,9 +292,16 @@ resistance. The VM core keeps that law because the VDD/R law there raised
 the noise figure at ff to 8.04 dB, in a scratch run with ideal current
 sources for the bias outputs that is not recorded (Hoyvec design notes,
 note 1.7). The
-power is 61.4 mW at ff and 57.9 mW at its worst crossing (tt, 1.8 V, 85 C,
+power is 59.0 mW at ff and 56.0 mW at its worst crossing (tt, 1.8 V, 85 C,
 res low, ``runs/crossings.md``). Both miss the 55 mW target that was set
 for these corners (section 8).
+
+The power row at tt also holds under mismatch. Over 30 fixed-seed samples
+the supply power reaches 43.96 mW at worst (``runs/signoff.md``). The LNA
+and the VM core follow the beta multiplier's reference currents, so the
+bias holds their spread down: its pmos mirror and the mirror's copies have
+8/2 um fingers, its nmos pair runs at a ratio of 8, and its resistor is
+four segments (Hoyvec design notes, note 1.11).
 
 Settling is measured on the settling bench, which holds each of the 16
 settings for 40 ns after a change of 11 to 19 conducting slices, and takes
@@ -301,7 +315,7 @@ output pair's gates. The same bench takes the common mode as the offset of
 one-cycle fits, and gives the largest excursion from its level at the end
 of the slot and the time after which it stays within 20 mV of that level.
 It fails a run whose common mode still moves at the end of a slot. The
-worst crossing gives 209 mV and 7.8 ns (ff, 1.89 V, 85 C, res high).
+worst crossing gives 192 mV and 7.8 ns (ff, 1.89 V, 85 C, res high).
 
 4.3 Gain and phase across the band
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -310,7 +324,7 @@ The figures below show the gain and the phase of all 16 settings from 2.40
 to 2.48 GHz at the three corners, from ``runs/band.csv`` (ac bench,
 extracted). Phases are relative to setting 0 at the same frequency.
 At every frequency of the band each diagonal state (1, 3, 5 and 7) sits
-0.45 to 0.51 dB above each axis state at tt, and 0.30 to 0.73 dB above it
+0.45 to 0.51 dB above each axis state at tt, and 0.31 to 0.73 dB above it
 over the three corners, as 11 times the square root of 2 exceeds 15 by 4%.
 
 .. image:: band_gain.png
@@ -350,15 +364,15 @@ states across the band, so the mixer's share is not understated. The tables belo
 missing from the record.
 
 The cascade at tt is listed below, with Hoyvec's figures read from
-``runs/signoff.md`` (commit 4d39e4f).
+``runs/signoff.md`` (commit dc0976e).
 
 =====================  =====  ==========  ===========  =========  =======  ===========
 Stage                  Gain   Noise       Compression  Sum        Sum      Sum
                        (dB)                            gain (dB)  NF (dB)  IP1dB (dBm)
 =====================  =====  ==========  ===========  =========  =======  ===========
 Feed, antenna to RFIN  -0.50  NF 0.50 dB               -0.50      0.50
-Hoyvec, tt             20.17  NF 7.25 dB  -18.50 dBm   19.67      7.75     -18.00
-Mixer input                   5.0 nV/√Hz  0.80 V peak             8.21     -19.64
+Hoyvec, tt             19.81  NF 7.26 dB  -18.67 dBm   19.31      7.76     -18.17
+Mixer input                   5.0 nV/√Hz  0.80 V peak             8.27     -19.66
 =====================  =====  ==========  ===========  =========  =======  ===========
 
 The element's figures at each locked corner are listed below.
@@ -368,9 +382,9 @@ Corner  Hoyvec  Hoyvec      Hoyvec  Hoyvec  Element  Element  Element  NF added
         gain    transducer  NF      IP1dB   gain     NF       IP1dB    by mixer
         (dB)    gain (dB)   (dB)    (dBm)   (dB)     (dB)     (dBm)    (dB)
 ======  ======  ==========  ======  ======  =======  =======  =======  ========
-tt      20.17   10.17       7.25    -18.50  19.67    8.21     -19.64   0.47
-ss      20.57   10.57       6.63    -20.12  20.07    7.62     -20.92   0.49
-ff      19.10   9.10        7.61    -17.34  18.60    8.66     -18.51   0.54
+tt      19.81   9.81        7.26    -18.67  19.31    8.27     -19.66   0.50
+ss      20.38   10.38       6.55    -20.65  19.88    7.57     -21.26   0.52
+ff      18.74   8.74        7.68    -17.11  18.24    8.75     -18.24   0.58
 ======  ======  ==========  ======  ======  =======  =======  =======  ========
 
 The last column is the noise figure that the assumed mixer adds behind
@@ -454,24 +468,24 @@ The parameters fitted at tt are listed below. Those of ss and ff are in
 ====================  ========================================  ==========================================
 Parameter             Value at tt                               Meaning
 ====================  ========================================  ==========================================
-in_g, in_c            5.067 mS, 238.1 fF                        input admittance
-lna                   -3.501 + j2.934                           LNA gain, RFIN to filter input
+in_g, in_c            5.069 mS, 238.2 fF                        input admittance
+lna                   -3.503 + j2.934                           LNA gain, RFIN to filter input
 lna_u1db              0.286 V                                   LNA input amplitude at 1 dB compression
 ppf_i                 -0.3959 - j0.2414                         filter I gain with no slice conducting
 ppf_q                 -0.3982 - j0.2431                         filter Q gain on j v_lna
 load_ii, load_iq      0.0108 + j0.00598, 0.000241 - j0.000814   pull of the I output per I and per Q slice
-load_qi, load_qq      -0.000170 + j0.000842, 0.0108 + j0.00357  pull of the Q output per I and per Q slice
-vga_i0, vga_q0        -0.08647 + j0.08949, -0.08649 + j0.08947  bit 0 gain, gate to summing node
-vga_i1, vga_q1        -0.1717 + j0.1779, -0.1718 + j0.1778      bit 1 gain, gate to summing node
-vga_i2, vga_q2        -0.3428 + j0.3549, -0.3430 + j0.3547      bit 2 gain, gate to summing node
-vga_i3, vga_q3        -0.6869 + j0.7098, -0.6878 + j0.7092      bit 3 gain, gate to summing node
+load_qi, load_qq      -0.000170 + j0.000841, 0.0108 + j0.00357  pull of the Q output per I and per Q slice
+vga_i0, vga_q0        -0.08657 + j0.08947, -0.08659 + j0.08945  bit 0 gain, gate to summing node
+vga_i1, vga_q1        -0.1719 + j0.1778, -0.1720 + j0.1777      bit 1 gain, gate to summing node
+vga_i2, vga_q2        -0.3432 + j0.3548, -0.3434 + j0.3546      bit 2 gain, gate to summing node
+vga_i3, vga_q3        -0.6877 + j0.7096, -0.6885 + j0.7091      bit 3 gain, gate to summing node
 sum_load              0.00288 + j0.00139                        summing-node pull per conducting slice
-vga_u1db              0.225 V                                   gate amplitude at 1 dB compression
-out_gm                0.009543 - j0.0007470                     output transconductance (S)
-out_g, out_c          2.468 mS, 45.3 fF                         output admittance, differential
-out_rcm, out_vcm      10 kohm, 1.192 V                          output common mode
-out_u1db              0.287 V                                   summing-node amplitude at 1 dB compression
-idd_fixed, idd_slice  18.22 mA, 0.267 mA                        supply current
+vga_u1db              0.226 V                                   gate amplitude at 1 dB compression
+out_gm                0.009093 - j0.0007716                     output transconductance (S)
+out_g, out_c          2.453 mS, 44.2 fF                         output admittance, differential
+out_rcm, out_vcm      10 kohm, 1.254 V                          output common mode
+out_u1db              0.274 V                                   summing-node amplitude at 1 dB compression
+idd_fixed, idd_slice  17.63 mA, 0.267 mA                        supply current
 ====================  ========================================  ==========================================
 
 6.4 Agreement
@@ -495,53 +509,53 @@ compression bench's.
      - Limit
    * - Phase agreement, worst of 24 settings (deg)
      - 0.471
-     - 0.327
-     - 0.698
+     - 0.334
+     - 0.696
      - at most 3
    * - Phase agreement, eight max-gain states (deg)
      - 0.471
-     - 0.327
-     - 0.698
+     - 0.334
+     - 0.682
      -
    * - Phase agreement, eight min-gain states (deg)
      - 0.298
-     - 0.129
-     - 0.312
+     - 0.139
+     - 0.318
      -
    * - Phase agreement, eight off-table pairs (deg)
      - 0.356
-     - 0.250
-     - 0.697
+     - 0.255
+     - 0.696
      -
    * - Gain agreement, worst of 24 settings (dB)
      - 0.139
-     - 0.099
-     - 0.291
+     - 0.101
+     - 0.250
      -
    * - Gain agreement, eight max-gain states (dB)
      - 0.091
      - 0.093
-     - 0.054
+     - 0.064
      -
    * - Gain agreement, eight min-gain states (dB)
      - 0.139
-     - 0.099
-     - 0.291
+     - 0.101
+     - 0.250
      -
    * - Gain agreement, eight off-table pairs (dB)
      - 0.072
      - 0.092
-     - 0.067
+     - 0.069
      -
    * - Input 1 dB compression, model (dBm)
-     - -18.44
-     - -20.10
-     - -17.00
+     - -18.65
+     - -20.61
+     - -16.71
      -
    * - Input 1 dB compression, compression bench (dBm)
-     - -18.50
-     - -20.13
-     - -17.34
+     - -18.67
+     - -20.65
+     - -17.11
      -
 
 The figures are from the model section of ``runs/signoff.md``, which also
@@ -567,7 +581,7 @@ bowed a little by the filter's load terms and the summing-node load.
 .. image:: constellation.png
 
 A phase can be set at a near-constant gain with any point within 0.5 dB of
-the chosen gain. At the gain of state 0 (20.39 dB at tt) that band holds
+the chosen gain. At the gain of state 0 (20.03 dB at tt) that band holds
 182 points, and around the full circle no step between neighbours exceeds
 4.47 degrees, so every phase lies within 2.24 degrees of a point. Six dB
 lower the band holds 34 points, and the largest step is 19.3 degrees. The
@@ -612,16 +626,16 @@ signoff's figures of each outline.
    * - Macro
      - ``layout/hoyvec.tcl``
      - 123,000
-     - maximum gain 19.07 dB (at least 8), RMS phase error
+     - maximum gain 18.71 dB (at least 8), RMS phase error
        1.16 deg (at most 8), on the macro's flat extraction
    * - VM core
      - ``layout/hoyvec_vm.tcl``
      - 15,302
-     - gain 4.92 dB (at least 2.5), I-to-Q coupling 0.068 fF (at most 1)
+     - gain 5.05 dB (at least 2.5), I-to-Q coupling 0.068 fF (at most 1)
    * - LNA
      - ``layout/hoyvec_lna.tcl``
      - 12,452
-     - gain into the filter 15.36 dB (at least 14.29)
+     - gain into the filter 15.43 dB (at least 14.29)
    * - Filter
      - ``layout/hoyvec_ppf.tcl``
      - 11,093
@@ -630,12 +644,12 @@ signoff's figures of each outline.
    * - Output stage
      - ``layout/hoyvec_out.tcl``
      - 4,249
-     - gain from the summing nodes into the mixer input 6.65 dB (at
+     - gain from the summing nodes into the mixer input 6.36 dB (at
        least 5.88)
    * - Bias
      - ``layout/hoyvec_bias.tcl``
-     - 32,199
-     - start-up ratio, 10 ns and 10 us ramps, 0.998 to 1.006 (0.95 to 1.05)
+     - 34,103
+     - start-up ratio, 10 ns and 10 us ramps, 0.993 to 1.005 (0.95 to 1.05)
 
 7.1 Macro
 ~~~~~~~~~
@@ -676,8 +690,9 @@ at the commit of ``runs/signoff.md``.
        0.23, IP-QN 0.01 and IN-QP 0.45 fF, a net I-to-Q coupling of 0.22 fF
        on the differential signals as the VM core's own row counts it
    * - SUMP, SUMN
-     - 3.0, 2.9
-     - summing buses to the output stage, mirror images
+     - 3.0, 4.1
+     - summing buses to the output stage, mirror images; SUMN has 1.1 fF
+       more to VDD
    * - RFOUT_P, RFOUT_N
      - 7.0, 5.9
      - output stage to the upper edge; RFOUT_P's route is 21 um longer
@@ -813,10 +828,15 @@ with 47.1 and 47.0 fF.
 7.6 Bias
 ~~~~~~~~
 
-The beta multiplier's nmos pair (1 to 4) is one common-centroid row with
+The beta multiplier's nmos pair (1 to 8) is one common-centroid row with
 dummies, and the pmos mirror with its outputs is one 4 x 12 array with
 dummies in which every device's centroid is the array's centre. The
-error amplifier's pair is drawn A B B A. The start-up devices stand beside
+mirror and its copies to the LNA, the VM core and the VCM_VM replica have
+8/2 um fingers. The output-current loop's two devices in the same array
+keep the 4/1 um fingers of the nmos pair and the error amplifier, whose
+pair is drawn A B B A. A tap follows every third unit of the pmos rows
+and every fifth of the nmos pair's row. The bias resistor RB is four
+segments, two series pairs in parallel. The start-up devices stand beside
 the arrays. The VCM_VM replica and the helper diode on IB_VM copy devices
 of the VM core, which is another block, so they are drawn at the copied
 devices' finger size and orientation instead of beside them. The 80 pF of
@@ -842,36 +862,39 @@ stretch row or as a target of the design review.
      - Reason
    * - Noise figure at 2.44 GHz, at crossings of 85 C
      - at most 8 dB
-     - 8.93 dB at ss, 1.71 V, 85 C, res high, and over 8 dB at four of the
+     - 8.95 dB at ss, 1.71 V, 85 C, res high, and over 8 dB at four of the
        nine crossings (``runs/crossings.md``)
      - The later stages lose 2 dB of gain there and the noise temperature
        is 20% higher, so the VM core and the output stage refer 4.3 of the
        6.8 of excess noise factor. Meeting 8 dB needs about 12 mW more at
-       tt, where 1.6 mW is left (``runs/noise_attempts.md`` section 6).
+       tt (``runs/noise_attempts.md`` section 6), where about 1 mW is left
+       over the 30 mismatch samples (43.96 mW at worst).
        Three attempts are recorded in section 5, and the best of them
        reached 8.88 dB at that crossing with the front end still schematic.
        The row is met at tt, ss and ff.
    * - Noise figure at 2.44 GHz at ff, a target
      - 7.5 dB
-     - 7.61 dB (``runs/signoff.md``)
-     - The target was set to leave room for drawing the blocks. With every
-       block drawn the figure is 0.06 dB under that with the front end
-       alone drawn, and the row's 8 dB is met.
+     - 7.68 dB (``runs/signoff.md``)
+     - The target was set to leave room for drawing the blocks. The bias
+       that holds the supply power under mismatch (Hoyvec design notes,
+       note 1.11) moved the figure from 7.61 to 7.68 dB, and the row's
+       8 dB is met.
    * - Supply power at ff and at the crossings, a target
      - 55 mW
-     - 61.4 mW at ff, and 57.9 mW at tt, 1.8 V, 85 C, res low, the one
+     - 59.0 mW at ff, and 56.0 mW at tt, 1.8 V, 85 C, res low, the one
        crossing over the target (``runs/crossings.md``)
      - The VM core and the LNA keep the constant-gm law (section 4.2). Only
-       tt is bound, at 43.4 mW against 45 mW.
+       tt is bound, at 42.3 mW, and 43.96 mW at worst over 30 mismatch
+       samples, against 45 mW.
    * - Operating margin at fs, 1.71 V, 85 C, res low
      - at least 100 mV
-     - 74 mV (``runs/crossings.md``)
-     - The tail of the bias block's error amplifier (74 mV) and the VM
-       pairs (76 mV) are the thinnest there. The row is met at tt, ss and
-       ff, with 136 mV at ss.
+     - 76 mV (``runs/crossings.md``)
+     - The tail of the bias block's error amplifier (76 mV) and the VM
+       pairs (79 mV) are the thinnest there. The row is met at tt, ss and
+       ff, with 134 mV at ss.
    * - S11 across the band (stretch)
      - at most -9 dB
-     - -7.98 dB at tt, -6.70 dB at ss (``runs/signoff.md``), and -6.18 dB
+     - -7.98 dB at tt, -6.77 dB at ss (``runs/signoff.md``), and -6.19 dB
        at ss, 1.71 V, 85 C, res high (``runs/crossings.md``)
      - The LNA's feedback resistor was raised for the noise figure, which
        turns the match capacitive.

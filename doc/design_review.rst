@@ -553,3 +553,24 @@ results are from ``runs/signoff.md`` at commit 4d39e4f and
      - Section 2: ``.ci/run`` in 18 min 27 s of wall time and 58.1
        CPU-minutes on eight cores, with every block and the macro drawn.
 
+9. Findings on the signed-off design
+------------------------------------
+
+The finding below was made on the signed-off design, with every block
+drawn. Results are from ``runs/signoff.md`` at commit dc0976e.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - S-1
+     - Supply power at tt reached 45.99 mW over 30 mismatch samples.
+     - low
+     - Larger bias mirror and resistor, pair ratio 8, output tail 5.2 mA
+       (design note 1.11).
+     - Row supply_power_mismatch: 43.96 mW at worst.

@@ -12,61 +12,62 @@ BIAS (beta multiplier and start-up) --> reference currents and common-mode volta
 
 ## 1. Results
 
-The table below is from the signoff run recorded in `runs/signoff.md` (commit 4d39e4f) at the corners tt (1.8 V, 27 C), ss (1.71 V, -40 C, res and cap high) and ff (1.89 V, 85 C, res and cap low). The source column says what each figure was simulated on. "Extracted" means that every block is simulated from its own extracted layout (capacitance only, fingers merged) and the top-level routes as capacitors read from the macro's extraction (`build/top/hoyvec.spice`). signoff's own table calls these figures configured, because the chain's configuration takes them from netlists that the project builds. "Macro" means the whole macro's own flat extraction, in `signoff/hoyvec_top.toml`. "Layout" means a drawn block alone, in its own configuration. "Model" means the Verilog-A model, fitted at each corner from block runs. The last column gives the worst value over the nine crossings recorded in `runs/crossings.md` (supply 1.71 to 1.89 V, -40 to 85 C, res and cap high or low, sf and fs, commit ed03fd0), on the same netlists, which no later commit changes.
+The table below is from the signoff run recorded in `runs/signoff.md` (commit dc0976e) at the corners tt (1.8 V, 27 C), ss (1.71 V, -40 C, res and cap high) and ff (1.89 V, 85 C, res and cap low). The source column says what each figure was simulated on. "Extracted" means that every block is simulated from its own extracted layout (capacitance only, fingers merged) and the top-level routes as capacitors read from the macro's extraction (`build/top/hoyvec.spice`). signoff's own table calls these figures configured, because the chain's configuration takes them from netlists that the project builds. "Macro" means the whole macro's own flat extraction, in `signoff/hoyvec_top.toml`. "Layout" means a drawn block alone, in its own configuration. "Model" means the Verilog-A model, fitted at each corner from block runs. The last column gives the worst value over the nine crossings recorded in `runs/crossings.md` (supply 1.71 to 1.89 V, -40 to 85 C, res and cap high or low, sf and fs, commit bf74e03), on the same netlists, which no later commit changes.
 
 | Figure | Limit | tt | ss | ff | Status | Source | Worst crossing |
 |---|---|---|---|---|---|---|---|
-| Maximum gain, 2.40-2.48 GHz (dB) | at least 8 | 20.17 | 20.57 | 19.10 | met | extracted, `runs/signoff.md` | 16.54 (fs, 1.71 V, 85 C, res low) |
+| Maximum gain, 2.40-2.48 GHz (dB) | at least 8 | 19.81 | 20.38 | 18.74 | met | extracted, `runs/signoff.md` | 16.19 (fs, 1.71 V, 85 C, res low) |
 | RMS phase error (deg) | at most 8 | 1.16 | 0.47 | 0.39 | met | extracted, `runs/signoff.md` | 1.17 |
-| RMS phase error, 30 mismatch samples at tt (deg) | at most 8 | 1.47 worst |  |  | met | extracted, `runs/signoff.md` |  |
+| RMS phase error, 30 mismatch samples at tt (deg) | at most 8 | 1.52 worst |  |  | met | extracted, `runs/signoff.md` |  |
 | RMS gain error (dB) | at most 1.2 | 0.24 | 0.29 | 0.22 | met | extracted, `runs/signoff.md` | 0.28 |
 | RMS phase error, min-gain states (deg) | at most 8 | 0.49 | 1.07 | 0.59 | met | extracted, `runs/signoff.md` | 1.63 |
 | RMS gain error, min-gain states (dB) | at most 1.2 | 0.22 | 0.25 | 0.23 | met | extracted, `runs/signoff.md` | 0.27 |
-| Gain control range (dB) | at least 10 | 12.67 | 12.76 | 12.50 | met | extracted, `runs/signoff.md` | 12.42 |
-| Input 1 dB compression (dBm) | at least -24 | -18.50 | -20.13 | -17.34 | met | extracted, `runs/signoff.md` | -19.99 |
-| Noise figure at 2.44 GHz (dB) | at most 8 | 7.25 | 6.63 | 7.61 | met | extracted, `runs/signoff.md` | 8.93 (ss, 1.71 V, 85 C, res high), over 8 at 4 of 9 |
-| Supply power (mW) | at most 45 at tt | 43.4 | 29.8 | 61.4 | met | extracted, `runs/signoff.md` (tt) and `runs/crossings.md` (ss, ff) | 57.9 (tt, 85 C, res low) |
+| Gain control range (dB) | at least 10 | 12.67 | 12.75 | 12.51 | met | extracted, `runs/signoff.md` | 12.43 |
+| Input 1 dB compression (dBm) | at least -24 | -18.67 | -20.65 | -17.11 | met | extracted, `runs/signoff.md` | -20.09 |
+| Noise figure at 2.44 GHz (dB) | at most 8 | 7.26 | 6.55 | 7.68 | met | extracted, `runs/signoff.md` | 8.95 (ss, 1.71 V, 85 C, res high), over 8 at 4 of 9 |
+| Supply power (mW) | at most 45 at tt | 42.3 | 29.5 | 59.0 | met | extracted, `runs/signoff.md` (tt) and `runs/crossings.md` (ss, ff) | 56.0 (tt, 85 C, res low) |
+| Supply power, 30 mismatch samples at tt (mW) | at most 45 | 43.96 worst |  |  | met | extracted, `runs/signoff.md` |  |
 | Settings in place, whole chain | 16 | 16 | 16 | 16 | met | extracted, `runs/signoff.md` | 16 |
 | LNA modulus margin | at least 0.5 | 0.927 | 0.931 | 0.924 | met | extracted, `runs/signoff.md` | 0.918 |
-| Bias current loop modulus margin | at least 0.5 | 0.674 | 0.684 | 0.660 | met | extracted, `runs/signoff.md` | 0.624 |
-| Bias start-up ratio, whole chain, 10 ns and 10 us ramps (worst) | 0.95 to 1.05 | 1.0008 | 0.9989 | 0.9997 | met | extracted, `runs/signoff.md` | 0.998 |
-| Operating margin, smallest vds - vdsat (mV) | at least 100 | 173 | 136 | 146 | met | extracted, `runs/signoff.md` | 74 (fs, 1.71 V, 85 C, res low) |
+| Bias current loop modulus margin | at least 0.5 | 0.641 | 0.646 | 0.630 | met | extracted, `runs/signoff.md` | 0.586 |
+| Bias start-up ratio, whole chain, 10 ns and 10 us ramps (worst) | 0.95 to 1.05 | 0.9994 | 0.9989 | 1.0005 | met | extracted, `runs/signoff.md` | 0.998 |
+| Operating margin, smallest vds - vdsat (mV) | at least 100 | 173 | 134 | 198 | met | extracted, `runs/signoff.md` | 76 (fs, 1.71 V, 85 C, res low) |
 | Model agreement, per-state phase, 24 settings (deg) | at most 3 | 0.47 | 0.33 | 0.70 | met | model against extracted, `runs/signoff.md` | |
-| Settling after a code change, gain and phase against ac (dB, deg) | at most 0.2 and 2 at tt | 0.049, 0.103 | 0.058, 0.075 | 0.062, 0.477 | met | extracted, `runs/signoff.md` (tt) and `runs/crossings.md` (ss, ff) | 0.185, 0.47 |
-| Output common-mode step after a code change (mV), and its return within 20 mV (ns) | no limit | 178, 6.2 | 191, 6.6 | 183, 5.8 | recorded | extracted, `runs/crossings.md` | 209, 7.8 (ff, 1.89 V, 85 C, res high) |
-| S11 (dB), stretch | at most -9 | -7.98 | -6.70 | -9.24 | missed | extracted, `runs/signoff.md` | -6.18 |
-| IIP3 (dBm), stretch | at least -14 at tt | -8.60 |  |  | met | extracted, `runs/signoff.md` |  |
-| Macro's maximum gain (dB), own row of the macro | at least 8 | 20.15 | 20.54 | 19.07 | met | macro, `runs/signoff.md` |  |
+| Settling after a code change, gain and phase against ac (dB, deg) | at most 0.2 and 2 at tt | 0.050, 0.100 | 0.060, 0.073 | 0.059, 0.449 | met | extracted, `runs/signoff.md` (tt) and `runs/crossings.md` (ss, ff) | 0.179, 0.47 |
+| Output common-mode step after a code change (mV), and its return within 20 mV (ns) | no limit | 161, 6.2 | 175, 6.6 | 167, 5.4 | recorded | extracted, `runs/crossings.md` | 192, 7.8 (ff, 1.89 V, 85 C, res high) |
+| S11 (dB), stretch | at most -9 | -7.98 | -6.77 | -9.21 | missed | extracted, `runs/signoff.md` | -6.19 |
+| IIP3 (dBm), stretch | at least -14 at tt | -8.87 |  |  | met | extracted, `runs/signoff.md` |  |
+| Macro's maximum gain (dB), own row of the macro | at least 8 | 19.79 | 20.35 | 18.71 | met | macro, `runs/signoff.md` |  |
 | Macro's RMS phase error (deg), own row of the macro | at most 8 | 1.16 | 0.47 | 0.39 | met | macro, `runs/signoff.md` |  |
-| VM core gain, I code 15 (dB), own row of the drawn core | at least 2.5 | 5.22 | 4.92 | 5.53 | met | layout, `runs/signoff.md` |  |
+| VM core gain, I code 15 (dB), own row of the drawn core | at least 2.5 | 5.23 | 5.05 | 5.48 | met | layout, `runs/signoff.md` |  |
 | VM core net I-to-Q coupling (fF), own row of the drawn core | at most 1 | 0.068 | 0.068 | 0.068 | met | layout, `runs/signoff.md` |  |
-| LNA gain into the filter (dB), own row of the drawn LNA | at least 14.29 | 15.75 | 15.36 | 15.73 | met | layout, `runs/signoff.md` |  |
+| LNA gain into the filter (dB), own row of the drawn LNA | at least 14.29 | 15.75 | 15.43 | 15.71 | met | layout, `runs/signoff.md` |  |
 | Filter I/Q phase error, 2.40-2.48 GHz (deg), own row of the drawn filter | at most 1.5 | 0.09 | 2.29 | 1.46 | missed at ss | layout, `runs/signoff.md` |  |
 | Filter I/Q gain error, 2.40-2.48 GHz (dB), own row of the drawn filter | at most 0.3 | 0.002 | 0.0003 | 0.003 | met | layout, `runs/signoff.md` |  |
-| Output stage gain into the mixer input (dB), own row of the drawn stage | at least 5.88 | 7.99 | 8.93 | 6.65 | met | layout, `runs/signoff.md` |  |
-| Bias start-up ratio, bias alone, 10 ns and 10 us ramps (worst) | 0.95 to 1.05 | 0.9982 | 1.0060 | 1.0015 | met | layout, `runs/signoff.md` |  |
+| Output stage gain into the mixer input (dB), own row of the drawn stage | at least 5.88 | 7.62 | 8.53 | 6.36 | met | layout, `runs/signoff.md` |  |
+| Bias start-up ratio, bias alone, 10 ns and 10 us ramps (worst) | 0.95 to 1.05 | 1.0050 | 0.9926 | 0.9966 | met | layout, `runs/signoff.md` |  |
 
 The crossings give the figures below, from `runs/crossings.md` (extracted). The rows bind the locked corners, and the crossings are recorded.
 
 | Crossing | Supply power (mW) | Operating margin (mV) | Noise figure (dB) | Settling gain error at 10 ns (dB) | Output common-mode step (mV) | S11 (dB) |
 |---|---|---|---|---|---|---|
-| ss, 1.71 V, 85 C, res high | 37.6 | 128 | 8.93 | 0.111 | 204 | -6.18 |
-| ff, 1.71 V, 85 C, res low | 50.8 | 116 | 8.05 | 0.087 | 155 | -8.86 |
-| ff, 1.89 V, 85 C, res high | 42.7 | 132 | 7.80 | 0.079 | 209 | -6.82 |
-| ss, 1.71 V, -40 C, res low | 42.0 | 106 | 6.41 | 0.036 | 166 | -9.32 |
-| ff, 1.89 V, -40 C, res low | 48.6 | 213 | 5.49 | 0.027 | 177 | -10.46 |
-| sf, 1.8 V, 27 C | 43.4 | 153 | 7.18 | 0.046 | 162 | -7.98 |
-| fs, 1.8 V, 27 C | 43.4 | 149 | 7.33 | 0.052 | 195 | -7.95 |
-| tt, 1.8 V, 85 C, res low | 57.9 | 137 | 8.21 | 0.100 | 156 | -8.80 |
-| fs, 1.71 V, 85 C, res low | 52.4 | 74 | 8.74 | 0.185 | 184 | -8.56 |
+| ss, 1.71 V, 85 C, res high | 36.9 | 128 | 8.95 | 0.119 | 182 | -6.19 |
+| ff, 1.71 V, 85 C, res low | 49.3 | 118 | 8.10 | 0.086 | 136 | -8.85 |
+| ff, 1.89 V, 85 C, res high | 41.4 | 189 | 7.84 | 0.090 | 192 | -6.81 |
+| ss, 1.71 V, -40 C, res low | 41.4 | 104 | 6.38 | 0.036 | 147 | -9.36 |
+| ff, 1.89 V, -40 C, res low | 47.3 | 217 | 5.49 | 0.026 | 165 | -10.47 |
+| sf, 1.8 V, 27 C | 42.3 | 154 | 7.20 | 0.048 | 148 | -7.99 |
+| fs, 1.8 V, 27 C | 42.3 | 149 | 7.35 | 0.054 | 174 | -7.95 |
+| tt, 1.8 V, 85 C, res low | 56.0 | 139 | 8.26 | 0.096 | 140 | -8.79 |
+| fs, 1.71 V, 85 C, res low | 50.9 | 76 | 8.78 | 0.179 | 158 | -8.55 |
 
-The operating margin is the smallest vds - vdsat of every conducting MOS of the whole chain, with its real loads, at max gain (state 1) and at the lightest setting (I 3, Q 0), leaving out only the bit switches, the off pull-ups and the start-up devices. Every block holds at least 136 mV at the locked corners. At fs, 1.71 V, 85 C, res low the tail of the bias block's error amplifier and the VM pairs keep 74 and 76 mV.
+The operating margin is the smallest vds - vdsat of every conducting MOS of the whole chain, with its real loads, at max gain (state 1) and at the lightest setting (I 3, Q 0), leaving out only the bit switches, the off pull-ups and the start-up devices. Every block holds at least 133 mV at the locked corners. At fs, 1.71 V, 85 C, res low the tail of the bias block's error amplifier and the VM pairs keep 76 and 79 mV.
 
-The output stage's current follows VDD/R from a loop in the bias block, so the drop on its poly loads stays near 0.6 V at every corner, and its gates are biased at 0.78 VDD (VCM_OUT). VCM_OUT comes from a 35 uA poly divider decoupled by about 80 pF of nfet gate, which takes the charge that a code change puts through the coupling capacitors. The VM core keeps the constant-gm law, because the same VDD/R law there raised the noise figure at ff to 8.04 dB (design note 1.7). The supply power is stated at ss and ff and at every crossing for the record, and only tt is bound. The largest is 61.4 mW at ff and 57.9 mW at tt, 85 C, res low, over the 55 mW target that was set for these corners.
+The output stage's current follows VDD/R from a loop in the bias block, so the drop on its poly loads stays near 0.55 V at every corner, and its gates are biased at 0.78 VDD (VCM_OUT). VCM_OUT comes from a 35 uA poly divider decoupled by about 80 pF of nfet gate, which takes the charge that a code change puts through the coupling capacitors. The VM core keeps the constant-gm law, because the same VDD/R law there raised the noise figure at ff to 8.04 dB (design note 1.7). Over the 30 mismatch samples at tt the supply power reaches 43.96 mW at worst, with a standard deviation of 0.73 mW (`runs/signoff.md`), because the bias holds down the spread of the reference currents that the LNA and the VM core follow (design note 1.11). The supply power is stated at ss and ff and at every crossing for the record, and only tt is bound. The largest is 59.0 mW at ff and 56.0 mW at tt, 85 C, res low, over the 55 mW target that was set for these corners.
 
-A setting settles within 10 ns of a code change at every locked corner and crossing. At tt every setting of the settling bench is within 0.049 dB and 0.103 degrees of its ac value 10 ns after a change of 11 to 19 conducting units, and the slowest settles in 7.0 ns. The worst crossing is fs, 1.71 V, 85 C, res low, with 0.185 dB at 10 ns. A code change also steps the output common mode, because the VM core's total current moves with the code and the coupling capacitors carry the summing node's step to the output pair's gates. The step, taken as one-cycle means against the level at the end of the 40 ns slot, is 178 mV at tt and at most 209 mV, and the common mode is back within 20 mV after 6.2 ns at tt and at most 7.8 ns. The mixer's input sees that step.
+A setting settles within 10 ns of a code change at every locked corner and crossing. At tt every setting of the settling bench is within 0.050 dB and 0.100 degrees of its ac value 10 ns after a change of 11 to 19 conducting units, and the slowest settles in 7.4 ns. The worst crossing is fs, 1.71 V, 85 C, res low, with 0.179 dB at 10 ns. A code change also steps the output common mode, because the VM core's total current moves with the code and the coupling capacitors carry the summing node's step to the output pair's gates. The step, taken as one-cycle means against the level at the end of the 40 ns slot, is 161 mV at tt and at most 192 mV, and the common mode is back within 20 mV after 6.2 ns at tt and at most 7.8 ns. The mixer's input sees that step.
 
-Every block is drawn, and the five are placed and wired as one macro of 391.72 x 314.00 um with its LEF (`layout/hoyvec.tcl`). Each block and the macro have no DRC error and an LVS match in their own configurations: the VM core (15,302 um2, `signoff/hoyvec_vm.toml`), the LNA (12,452 um2, `signoff/hoyvec_lna.toml`), the filter (11,093 um2, `signoff/hoyvec_ppf.toml`), the output stage (4,249 um2, `signoff/hoyvec_out.toml`), the bias (32,199 um2, `signoff/hoyvec_bias.toml`) and the macro (123,000 um2, `signoff/hoyvec_top.toml`, which also judges the LEF). Every configuration ends with SIGNOFF PASS but the filter's, which ends with SIGNOFF OPEN: its own I/Q phase row misses the 1.5 degree target of the plan at ss and stands in `signoff/pending`, because the specification places its poles at the band edges. The macro's own flat extraction gives a maximum gain and an RMS phase error within 0.03 dB and 0.01 degrees of the chain's figures at every corner. The model agrees with the transistors within 0.70 degrees of phase and 0.29 dB of gain at the eight max-gain states, the eight min-gain states and eight signed code pairs outside the code table, at every corner, and its input 1 dB compression point lies within 0.34 dB of the compression bench's (`runs/signoff.md`). The planted Q-polarity fault turns the agreement to about 180 degrees at every corner, and the row catches it. S11 was given up for the noise figure. Outside the locked corners the noise figure misses 8 dB at four crossings of 85 C, and `runs/noise_attempts.md` section 6 analyses why. Open items are listed in `signoff/pending`.
+Every block is drawn, and the five are placed and wired as one macro of 391.72 x 314.00 um with its LEF (`layout/hoyvec.tcl`). Each block and the macro have no DRC error and an LVS match in their own configurations: the VM core (15,302 um2, `signoff/hoyvec_vm.toml`), the LNA (12,452 um2, `signoff/hoyvec_lna.toml`), the filter (11,093 um2, `signoff/hoyvec_ppf.toml`), the output stage (4,249 um2, `signoff/hoyvec_out.toml`), the bias (34,103 um2, `signoff/hoyvec_bias.toml`) and the macro (123,000 um2, `signoff/hoyvec_top.toml`, which also judges the LEF). Every configuration ends with SIGNOFF PASS but the filter's, which ends with SIGNOFF OPEN: its own I/Q phase row misses the 1.5 degree target of the plan at ss and stands in `signoff/pending`, because the specification places its poles at the band edges. The macro's own flat extraction gives a maximum gain and an RMS phase error within 0.03 dB and 0.01 degrees of the chain's figures at every corner. The model agrees with the transistors within 0.70 degrees of phase and 0.25 dB of gain at the eight max-gain states, the eight min-gain states and eight signed code pairs outside the code table, at every corner, and its input 1 dB compression point lies within 0.40 dB of the compression bench's (`runs/signoff.md`). The planted Q-polarity fault turns the agreement to about 180 degrees at every corner, and the row catches it. S11 was given up for the noise figure. Outside the locked corners the noise figure misses 8 dB at four crossings of 85 C, and `runs/noise_attempts.md` section 6 analyses why. Open items are listed in `signoff/pending`.
 
 ## 2. Use
 
