@@ -7,8 +7,8 @@
 * ---------------------------------------------------------------------------
 * AC coupling
 * ---------------------------------------------------------------------------
-* 1 pF and 1.3 kohm keep the coupling time constant under 2 ns at ss, so a
-* code step settles inside 10 ns.
+* 1 pF and 1.3 kohm keep the coupling time constant under 2 ns at ss, so the
+* coupling itself settles a code step inside 10 ns.
 * Bottom plates face the gates to keep the summing node light.
 XCCP     SUMP   GATEP    sky130_fd_pr__cap_mim_m3_1  w=22.4  l=22.4
 XCCN     SUMN   GATEN    sky130_fd_pr__cap_mim_m3_1  w=22.4  l=22.4

@@ -220,13 +220,14 @@ The characteristics at the three corners are listed below.
      - mW
      - extracted, ``runs/signoff.md``; mean and worst sample, standard
        deviation 0.73 mW
-   * - Settling time after a code change, slowest setting
+   * - Settling time after a change of the settling bench, slowest setting
      - 6.20
      - 7.43
      - 8.26
      - ns
      - extracted, ``runs/crossings.md``; min at ff, max at ss
-   * - Gain and phase 10 ns after a code change, against ac
+   * - Gain and phase 10 ns after a change of the settling bench, against
+       ac
      -
      - 0.050, 0.10
      - 0.060, 0.45
@@ -306,7 +307,16 @@ four segments (Hoyvec design notes, note 1.11).
 Settling is measured on the settling bench, which holds each of the 16
 settings for 40 ns after a change of 11 to 19 conducting slices, and takes
 the time after which every one-cycle fit stays within 0.2 dB and 2 degrees
-of the setting's ac value.
+of the setting's ac value. Its changes alternate max-gain and min-gain
+settings every 40 ns, so the slow bias nodes never settle and each change
+moves them by part of their step.
+
+A change into min gain from a setting held longer settles more slowly, and
+at fs, 1.71 V, 85 C, res low it misses 0.2 dB at 10 ns. At ss, 1.71 V,
+85 C, res high such a change comes within 0.2 dB just before 10 ns. Both
+statements rest on scratch runs of the settling deck on the netlists of
+``runs/signoff.md``, from state 1 and from state 5 at max gain, held from
+the operating point, into min gain, which are not recorded.
 
 A code change also steps the output common mode, which the mixer's input
 sees. The VM core's total current moves with the code, so the summing
@@ -862,8 +872,11 @@ stretch row or as a target of the design review.
      - Reason
    * - Noise figure at 2.44 GHz, at crossings of 85 C
      - at most 8 dB
-     - 8.95 dB at ss, 1.71 V, 85 C, res high, and over 8 dB at four of the
-       nine crossings (``runs/crossings.md``)
+     - 8.95 dB at ss, 1.71 V, 85 C, res high (``runs/crossings.md``).
+       The figure is over 8 dB at 85 C with tt and ss transistors at both
+       ends of the supply range and with ff at 1.71 V; besides the
+       crossings of ``runs/crossings.md`` it fails at tt, 1.71 V; tt,
+       1.89 V; and ss, 1.89 V.
      - The later stages lose 2 dB of gain there and the noise temperature
        is 20% higher, so the VM core and the output stage refer 4.3 of the
        6.8 of excess noise factor. Meeting 8 dB needs about 12 mW more at

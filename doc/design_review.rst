@@ -556,7 +556,7 @@ results are from ``runs/signoff.md`` at commit 4d39e4f and
 9. Findings on the signed-off design
 ------------------------------------
 
-The finding below was made on the signed-off design, with every block
+The findings below were made on the signed-off design, with every block
 drawn. Results are from ``runs/signoff.md`` at commit dc0976e.
 
 .. list-table::
@@ -574,3 +574,9 @@ drawn. Results are from ``runs/signoff.md`` at commit dc0976e.
      - Larger bias mirror and resistor, pair ratio 8, output tail 5.2 mA
        (design note 1.11).
      - Row supply_power_mismatch: 43.96 mW at worst.
+   * - S-2
+     - The documents named four failing 85 C crossings and claimed settling
+       within 10 ns after every code change.
+     - low
+     - README, datasheet and pending list state where each holds.
+     - Noise and settling decks in scratch runs, not recorded.

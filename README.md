@@ -24,7 +24,7 @@ The table below is from the signoff run recorded in `runs/signoff.md` (commit dc
 | RMS gain error, min-gain states (dB) | at most 1.2 | 0.22 | 0.25 | 0.23 | met | extracted, `runs/signoff.md` | 0.27 |
 | Gain control range (dB) | at least 10 | 12.67 | 12.75 | 12.51 | met | extracted, `runs/signoff.md` | 12.43 |
 | Input 1 dB compression (dBm) | at least -24 | -18.67 | -20.65 | -17.11 | met | extracted, `runs/signoff.md` | -20.09 |
-| Noise figure at 2.44 GHz (dB) | at most 8 | 7.26 | 6.55 | 7.68 | met | extracted, `runs/signoff.md` | 8.95 (ss, 1.71 V, 85 C, res high), over 8 at 4 of 9 |
+| Noise figure at 2.44 GHz (dB) | at most 8 | 7.26 | 6.55 | 7.68 | met | extracted, `runs/signoff.md` | 8.95 (ss, 1.71 V, 85 C, res high); over 8 dB at 85 C with tt and ss transistors at both ends of the supply range and with ff at 1.71 V; besides the crossings of `runs/crossings.md` it fails at tt, 1.71 V; tt, 1.89 V; and ss, 1.89 V |
 | Supply power (mW) | at most 45 at tt | 42.3 | 29.5 | 59.0 | met | extracted, `runs/signoff.md` (tt) and `runs/crossings.md` (ss, ff) | 56.0 (tt, 85 C, res low) |
 | Supply power, 30 mismatch samples at tt (mW) | at most 45 | 43.96 worst |  |  | met | extracted, `runs/signoff.md` |  |
 | Settings in place, whole chain | 16 | 16 | 16 | 16 | met | extracted, `runs/signoff.md` | 16 |
@@ -33,7 +33,7 @@ The table below is from the signoff run recorded in `runs/signoff.md` (commit dc
 | Bias start-up ratio, whole chain, 10 ns and 10 us ramps (worst) | 0.95 to 1.05 | 0.9994 | 0.9989 | 1.0005 | met | extracted, `runs/signoff.md` | 0.998 |
 | Operating margin, smallest vds - vdsat (mV) | at least 100 | 173 | 134 | 198 | met | extracted, `runs/signoff.md` | 76 (fs, 1.71 V, 85 C, res low) |
 | Model agreement, per-state phase, 24 settings (deg) | at most 3 | 0.47 | 0.33 | 0.70 | met | model against extracted, `runs/signoff.md` | |
-| Settling after a code change, gain and phase against ac (dB, deg) | at most 0.2 and 2 at tt | 0.050, 0.100 | 0.060, 0.073 | 0.059, 0.449 | met | extracted, `runs/signoff.md` (tt) and `runs/crossings.md` (ss, ff) | 0.179, 0.47 |
+| Settling after a change of the settling bench, gain and phase against ac at 10 ns (dB, deg) | at most 0.2 and 2 at tt | 0.050, 0.100 | 0.060, 0.073 | 0.059, 0.449 | met | extracted, `runs/signoff.md` (tt) and `runs/crossings.md` (ss, ff) | 0.179, 0.47 |
 | Output common-mode step after a code change (mV), and its return within 20 mV (ns) | no limit | 161, 6.2 | 175, 6.6 | 167, 5.4 | recorded | extracted, `runs/crossings.md` | 192, 7.8 (ff, 1.89 V, 85 C, res high) |
 | S11 (dB), stretch | at most -9 | -7.98 | -6.77 | -9.21 | missed | extracted, `runs/signoff.md` | -6.19 |
 | IIP3 (dBm), stretch | at least -14 at tt | -8.87 |  |  | met | extracted, `runs/signoff.md` |  |
@@ -65,9 +65,9 @@ The operating margin is the smallest vds - vdsat of every conducting MOS of the 
 
 The output stage's current follows VDD/R from a loop in the bias block, so the drop on its poly loads stays near 0.55 V at every corner, and its gates are biased at 0.78 VDD (VCM_OUT). VCM_OUT comes from a 35 uA poly divider decoupled by about 80 pF of nfet gate, which takes the charge that a code change puts through the coupling capacitors. The VM core keeps the constant-gm law, because the same VDD/R law there raised the noise figure at ff to 8.04 dB (design note 1.7). Over the 30 mismatch samples at tt the supply power reaches 43.96 mW at worst, with a standard deviation of 0.73 mW (`runs/signoff.md`), because the bias holds down the spread of the reference currents that the LNA and the VM core follow (design note 1.11). The supply power is stated at ss and ff and at every crossing for the record, and only tt is bound. The largest is 59.0 mW at ff and 56.0 mW at tt, 85 C, res low, over the 55 mW target that was set for these corners.
 
-A setting settles within 10 ns of a code change at every locked corner and crossing. At tt every setting of the settling bench is within 0.050 dB and 0.100 degrees of its ac value 10 ns after a change of 11 to 19 conducting units, and the slowest settles in 7.4 ns. The worst crossing is fs, 1.71 V, 85 C, res low, with 0.179 dB at 10 ns. A code change also steps the output common mode, because the VM core's total current moves with the code and the coupling capacitors carry the summing node's step to the output pair's gates. The step, taken as one-cycle means against the level at the end of the 40 ns slot, is 161 mV at tt and at most 192 mV, and the common mode is back within 20 mV after 6.2 ns at tt and at most 7.8 ns. The mixer's input sees that step.
+On the settling bench, whose 16 changes alternate max-gain and min-gain settings every 40 ns, every setting settles within 10 ns at every locked corner and crossing. A change into min gain from a setting held longer settles more slowly, and at fs, 1.71 V, 85 C, res low it misses 0.2 dB at 10 ns (datasheet section 4.2). At tt, after each of the settling bench's changes of 11 to 19 conducting units, every setting is within 0.050 dB and 0.100 degrees of its ac value 10 ns after the change, and the slowest settles in 7.4 ns. The worst crossing is fs, 1.71 V, 85 C, res low, with 0.179 dB at 10 ns. A code change also steps the output common mode, because the VM core's total current moves with the code and the coupling capacitors carry the summing node's step to the output pair's gates. The step, taken as one-cycle means against the level at the end of the 40 ns slot, is 161 mV at tt and at most 192 mV, and the common mode is back within 20 mV after 6.2 ns at tt and at most 7.8 ns. The mixer's input sees that step.
 
-Every block is drawn, and the five are placed and wired as one macro of 391.72 x 314.00 um with its LEF (`layout/hoyvec.tcl`). Each block and the macro have no DRC error and an LVS match in their own configurations: the VM core (15,302 um2, `signoff/hoyvec_vm.toml`), the LNA (12,452 um2, `signoff/hoyvec_lna.toml`), the filter (11,093 um2, `signoff/hoyvec_ppf.toml`), the output stage (4,249 um2, `signoff/hoyvec_out.toml`), the bias (34,103 um2, `signoff/hoyvec_bias.toml`) and the macro (123,000 um2, `signoff/hoyvec_top.toml`, which also judges the LEF). Every configuration ends with SIGNOFF PASS but the filter's, which ends with SIGNOFF OPEN: its own I/Q phase row misses the 1.5 degree target of the plan at ss and stands in `signoff/pending`, because the specification places its poles at the band edges. The macro's own flat extraction gives a maximum gain and an RMS phase error within 0.03 dB and 0.01 degrees of the chain's figures at every corner. The model agrees with the transistors within 0.70 degrees of phase and 0.25 dB of gain at the eight max-gain states, the eight min-gain states and eight signed code pairs outside the code table, at every corner, and its input 1 dB compression point lies within 0.40 dB of the compression bench's (`runs/signoff.md`). The planted Q-polarity fault turns the agreement to about 180 degrees at every corner, and the row catches it. S11 was given up for the noise figure. Outside the locked corners the noise figure misses 8 dB at four crossings of 85 C, and `runs/noise_attempts.md` section 6 analyses why. Open items are listed in `signoff/pending`.
+Every block is drawn, and the five are placed and wired as one macro of 391.72 x 314.00 um with its LEF (`layout/hoyvec.tcl`). Each block and the macro have no DRC error and an LVS match in their own configurations: the VM core (15,302 um2, `signoff/hoyvec_vm.toml`), the LNA (12,452 um2, `signoff/hoyvec_lna.toml`), the filter (11,093 um2, `signoff/hoyvec_ppf.toml`), the output stage (4,249 um2, `signoff/hoyvec_out.toml`), the bias (34,103 um2, `signoff/hoyvec_bias.toml`) and the macro (123,000 um2, `signoff/hoyvec_top.toml`, which also judges the LEF). Every configuration ends with SIGNOFF PASS but the filter's, which ends with SIGNOFF OPEN: its own I/Q phase row misses the 1.5 degree target of the plan at ss and stands in `signoff/pending`, because the specification places its poles at the band edges. The macro's own flat extraction gives a maximum gain and an RMS phase error within 0.03 dB and 0.01 degrees of the chain's figures at every corner. The model agrees with the transistors within 0.70 degrees of phase and 0.25 dB of gain at the eight max-gain states, the eight min-gain states and eight signed code pairs outside the code table, at every corner, and its input 1 dB compression point lies within 0.40 dB of the compression bench's (`runs/signoff.md`). The planted Q-polarity fault turns the agreement to about 180 degrees at every corner, and the row catches it. S11 was given up for the noise figure. Outside the locked corners the noise figure is over 8 dB at 85 C with tt and ss transistors at both ends of the supply range and with ff at 1.71 V; besides the crossings of `runs/crossings.md` it fails at tt, 1.71 V; tt, 1.89 V; and ss, 1.89 V. `runs/noise_attempts.md` section 6 analyses why. Open items are listed in `signoff/pending`.
 
 ## 2. Use
 
