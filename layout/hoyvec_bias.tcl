@@ -11,12 +11,13 @@ open_block hoyvec_bias
 
 set devices [read_devices [file join $root circuits hoyvec_bias.spice]]
 
-# The arrays are drawn in two-finger units of two finger sizes: one for the
-# pmos mirror of the beta multiplier and its copies, one for the nmos pair,
-# the output-current loop and the error amplifier. Every device of a group
-# must share its group's size and have an even finger count.
+# The arrays are drawn in two-finger units of two finger sizes: a long one
+# for the pmos mirror of the beta multiplier and its copies, a short one for
+# the nmos pair, the output-current loop and the error amplifier. Every
+# device of a group must share its group's size and have an even finger
+# count.
 set unit_size [dict create]
-foreach {group names} {mirror {M3 M4 M5 M6 M8} loop {M1 M2 M7 MS MA1 MA2}} {
+foreach {group names} {long {M3 M4 M5 M6 M8} short {M1 M2 M7 MS MA1 MA2}} {
     foreach name $names {
         lassign [mos_size $name] w l nf
         if {![dict exists $unit_size $group]} {
@@ -29,11 +30,11 @@ foreach {group names} {mirror {M3 M4 M5 M6 M8} loop {M1 M2 M7 MS MA1 MA2}} {
         set units($name) [expr {$nf / 2}]
     }
 }
-lassign [dict get $unit_size loop] unit_w unit_l
+lassign [dict get $unit_size short] unit_w unit_l
 foreach name {MA0 MA3 MA4 MS3} {
     lassign [mos_size $name] w l nf
     if {$w != $unit_w || $l != $unit_l || $nf != 1} {
-        error "X$name is drawn as one finger of the loop's size"
+        error "X$name is drawn as one finger of the short size"
     }
 }
 if {$units(MA1) != 2 || $units(MA2) != 2} {
@@ -521,21 +522,21 @@ foreach {name nf} [list MR1 $mr_nf MS1 $ms1_nf MS2 $ms2_nf] {
     }
 }
 
-# units of the arrays, in the mirror or loop size
-proc unit {instance type even odd gate {group mirror}} {
+# units of the arrays, in the long or short size
+proc unit {instance type even odd gate {group long}} {
     lassign [dict get $::unit_size $group] w l
     return [list $instance $type $w $l 2 $even $odd $gate]
 }
 proc single {instance type source drain gate} {
-    lassign [dict get $::unit_size loop] w l
+    lassign [dict get $::unit_size short] w l
     return [list $instance $type $w $l 1 $source $drain $gate]
 }
-proc dummy {instance type {group mirror}} {
+proc dummy {instance type {group long}} {
     lassign [dict get $::unit_size $group] w l
     set rail [expr {$type eq "n" ? "VSS" : "VDD"}]
     return [list $instance $type $w $l 2 $rail $rail $rail]
 }
-proc tap_slot {type {group mirror}} {
+proc tap_slot {type {group long}} {
     set rail [expr {$type eq "n" ? "VSS" : "VDD"}]
     return [list tap $type [lindex [dict get $::unit_size $group] 0] 0.21 0 $rail $rail $rail]
 }
@@ -563,16 +564,16 @@ lassign [next_row [list \
 
 # error amplifier, ABBA pair with its tail and the start-up pull-down
 lassign [next_row [list \
-    [tap_slot n loop] \
-    [dummy xdea0 n loop] \
+    [tap_slot n short] \
+    [dummy xdea0 n short] \
     [single xms3 n VSS SU NG] \
     [single xma0 n VSS TA NG] \
-    [unit xma1_0 n TA NA VS loop] \
-    [unit xma2_0 n TA PO VD loop] \
-    [unit xma2_1 n TA PO VD loop] \
-    [unit xma1_1 n TA NA VS loop] \
-    [dummy xdea1 n loop] \
-    [tap_slot n loop]] \
+    [unit xma1_0 n TA NA VS short] \
+    [unit xma2_0 n TA PO VD short] \
+    [unit xma2_1 n TA PO VD short] \
+    [unit xma1_1 n TA NA VS short] \
+    [dummy xdea1 n short] \
+    [tap_slot n short]] \
     {VSS SU TA NA PO} {VSS NG VS VD}] y bottom top
 
 # The long rows need taps between their ends and middle, so a tap follows
@@ -582,21 +583,21 @@ lassign [next_row [list \
 # beta multiplier's nmos pair, 1:8 in common centroid
 set pattern {D 2 2 2 2 1 2 2 2 2 2 2 2 2 1 2 2 2 2 D}
 set tap_after {4 9 14}
-set slots [list [tap_slot n loop]]
+set slots [list [tap_slot n short]]
 set count [dict create 1 0 2 0 D 0]
 foreach item $pattern position [lsearch -all $pattern *] {
     set index [dict get $count $item]
     dict incr count $item
     switch $item {
-        D {lappend slots [dummy xdn$index n loop]}
-        1 {lappend slots [unit xm1_$index n VSS NG NG loop]}
-        2 {lappend slots [unit xm2_$index n NS PG NG loop]}
+        D {lappend slots [dummy xdn$index n short]}
+        1 {lappend slots [unit xm1_$index n VSS NG NG short]}
+        2 {lappend slots [unit xm2_$index n NS PG NG short]}
     }
     if {$position in $tap_after} {
-        lappend slots [tap_slot n loop]
+        lappend slots [tap_slot n short]
     }
 }
-lappend slots [tap_slot n loop]
+lappend slots [tap_slot n short]
 if {[dict get $count 1] != $units(M1) || [dict get $count 2] != $units(M2)} {
     error "the nmos row holds [dict get $count 1] and [dict get $count 2] units, the schematic $units(M1) and $units(M2)"
 }
@@ -606,18 +607,18 @@ lassign [next_row $slots {VSS NS NG PG} {VSS NG}] y bottom top
 set row_bottom [expr {$row_bottom + 1.0}]
 set pmos_bottom $row_bottom
 lassign [next_row [list \
-    [tap_slot p loop] \
-    [dummy xdpa0 p loop] \
+    [tap_slot p short] \
+    [dummy xdpa0 p short] \
     [single xma3 p VDD NA NA] \
     [single xma4 p VDD PO NA] \
-    [dummy xdpa1 p loop] \
+    [dummy xdpa1 p short] \
     [list xms2 p $ms2_w $ms2_l 1 VDD SU VSS] \
-    [tap_slot p loop]] \
+    [tap_slot p short]] \
     {VDD NA PO SU} {VDD NA VSS}] y bottom top
 
 # PMOS mirror and its outputs in one array. Rows 0 and 3 hold the mirror
 # and the LNA and VM outputs, rows 1 and 2 the VCM replica feed and the
-# output-stage loop, whose units (7 and S) keep the loop's shorter finger.
+# output-stage loop, whose units (7 and S) have the short finger.
 # Each row reads the same both ways and row 3 repeats row 0, so every
 # device's centroid is the array's centre.
 set outer {6 5 6 4 3 6 6 3 4 6 5 6}
@@ -630,7 +631,7 @@ foreach row {0 1 2 3} pattern [list $outer $inner $inner $outer] {
     set slots [list [tap_slot p] [dummy xdp${row}_0 p]]
     foreach item $pattern index [lsearch -all $pattern *] {
         set name [expr {$item eq "S" ? "ms" : "m$item"}]
-        set group [expr {$item in {7 S} ? "loop" : "mirror"}]
+        set group [expr {$item in {7 S} ? "short" : "long"}]
         dict incr count $name
         lappend slots [unit x${name}_[dict get $count $name] p VDD [dict get $drain_of $item] [dict get $gate_of $item] $group]
         if {$index in $tap_after} {
