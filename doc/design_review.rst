@@ -114,7 +114,7 @@ The findings and their status are listed in the table below.
 
 Each bench's ngspice analysis time was read from its run log (``Total
 analysis time``) in the signoff run of ``.ci/run`` on a clean clone of
-commit 756b34b, with every block simulated from its merged-finger
+commit 34b1367, with every block simulated from its merged-finger
 extraction and eight runs sharing eight cores. The times are listed
 against the plan's budgets below. A run's time is the sum over its ngspice
 runs, so the model bench's is that of its front-end, back-end, chain and
@@ -132,28 +132,28 @@ stage, the bias and the macro have no budget in the plan.
 ==========================  ========  =============  =============
 Bench                       Runs      Seconds a run  Budget (s)
 ==========================  ========  =============  =============
-ac                          3 + 30    11 to 19       15
-noise                       3         1.3 to 2.2     10
-compression                 3         138 to 140     60
-power                       1         10.3           10
-iip3                        1         108            120
-chain                       3         150 to 158     90
-settling                    1         431            180
-stability                   3         15 to 19       10
-startup                     6         14 to 30       10
-model                       3         64 to 76       90
-margin                      3         1.3 to 1.5     none
-out_gain (output stage)     3         0.1 to 0.2     none
-bias_startup (bias)         6         5.9 to 14.7    none
-ac (macro, flat)            3         2.8 to 18.5    none
+ac                          3 + 30    8.1 to 15.6    15
+noise                       3         1.4 to 2.0     10
+compression                 3         94 to 108      60
+power                       1 + 30    6.9 to 8.7     10
+iip3                        1         97             120
+chain                       3         116 to 122     90
+settling                    1         331            180
+stability                   3         13 to 15       10
+startup                     6         9.6 to 24.5    10
+model                       3         37 to 52       90
+margin                      3         0.8 to 1.8     none
+out_gain (output stage)     3         0.2            none
+bias_startup (bias)         6         6.6 to 14.3    none
+ac (macro, flat)            3         10.3 to 13.5   none
 ==========================  ========  =============  =============
 
 That ``.ci/run``, with the copy of the shared documents beside the clone,
-took 18 min 27 s of wall time and 58.1 CPU-minutes (3,413 s user and 70 s
+took 15 min 15 s of wall time and 53.2 CPU-minutes (3,111 s user and 83 s
 system) on eight cores, with nothing else running. It signs off seven
 configurations: the chain, the five drawn blocks and the macro. ``make
-crossings`` took 2,898 s of wall time on at most four cores
-(``runs/crossings.md``), while a sign-off run shared the machine.
+crossings`` took 1,532 s of wall time on at most eight cores
+(``runs/crossings.md``).
 
 3. Second review
 ----------------
@@ -550,7 +550,7 @@ results are from ``runs/signoff.md`` at commit 4d39e4f and
        five, and for the macro, and each block has its ``extracted`` key in
        ``signoff/hoyvec.toml``. Each block's own configuration still checks
        signoff's extraction.
-     - Section 2: ``.ci/run`` in 18 min 27 s of wall time and 58.1
+     - Section 2: ``.ci/run`` in 15 min 15 s of wall time and 53.2
        CPU-minutes on eight cores, with every block and the macro drawn.
 
 9. Findings on the signed-off design
