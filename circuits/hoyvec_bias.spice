@@ -11,7 +11,7 @@
 * M2 is eight times M1, so gm(M1) is near 1.3/RB and every overdrive follows
 * 1/(mu RB). The loop turns a ratio error of the pmos mirror into 1.5 times
 * that error of reference current, where a ratio of 4 gave twice, and the
-* pair's threshold mismatch into a quarter less.
+* pair's threshold mismatch into about a quarter less.
 XM1   NG    NG    VSS   VSS   sky130_fd_pr__nfet_01v8   w=16   l=1    nf=4   ad=2.32 as=3.48 pd=17.2 ps=25.7
 XM2   PG    NG    NS    VSS   sky130_fd_pr__nfet_01v8   w=128  l=1    nf=32  ad=18.56 as=19.72 pd=137.28 ps=145.86
 
@@ -24,7 +24,7 @@ XRB3  NS    NB2   VSS         sky130_fd_pr__res_high_po w=1.41 l=8.13
 XRB4  NB2   VSS   VSS         sky130_fd_pr__res_high_po w=1.41 l=8.13
 
 * 8/2 um fingers in the pmos mirror and its copies to the LNA, the VM core
-* and VX keep their ratio errors near 0.5%.
+* and VX about halve their ratio errors against 4/1 um fingers.
 XM3   PG    PG    VDD   VDD   sky130_fd_pr__pfet_01v8   w=64   l=2    nf=8   ad=9.28 as=11.6 pd=66.32 ps=82.9
 XM4   NG    PG    VDD   VDD   sky130_fd_pr__pfet_01v8   w=64   l=2    nf=8   ad=9.28 as=11.6 pd=66.32 ps=82.9
 
